@@ -1,0 +1,31 @@
+* tune: carrier frequency at VC = 0.1 V and 1.1 V with VCF at mid-scale, one 8 ns pulse each
+.include fixture.sp
+
+VCLK clkb 0 0
+VB0 b0s 0 0
+VB1 b1s 0 0
+VRST rsts 0 PWL(0 0 0.5n 0 0.5625n {vdd})
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam tune = 1
+alterparam vcset = 0.1
+reset
+tran 2p 9.5n 0 5p
+let clk = v(clk)
+let ip = v(ip)
+let in = v(in)
+linearize clk ip in
+wrdata tune_lo.txt clk ip in
+
+alterparam vcset = 1.1
+reset
+tran 2p 9.5n 0 5p
+let clk = v(clk)
+let ip = v(ip)
+let in = v(in)
+linearize clk ip in
+wrdata tune_hi.txt clk ip in
+.endc
+.end

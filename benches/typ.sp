@@ -1,0 +1,36 @@
+* typ: VC search, two lead-in pulses of 00, then the 17-symbol de Bruijn QPSK sequence
+.include fixture.sp
+.include vcsearch.sp
+
+* STIMULUS
+* pulse k (from 0) rises at 1 + 4k ns; its symbol is presented at 4k - 2 ns, mid-high of the pulse
+* before, and captured when that pulse falls
+* sequence from pulse 2: 00 00 10 00 11 00 01 10 10 11 10 01 11 11 01 01 00
+VCLK clkb 0 PULSE(0 {vdd*(1-tune)} 1n 62.5p 62.5p 1.9375n 4n 19)
+VB0 b0s 0 PWL(0 0 14n 0 14.0625n {vdd} 18n {vdd} 18.0625n 0 22n 0 22.0625n {vdd} 26n {vdd} 26.0625n 0
++ 34n 0 34.0625n {vdd} 50n {vdd} 50.0625n 0 54n 0 54.0625n {vdd} 62n {vdd} 62.0625n 0)
+VB1 b1s 0 PWL(0 0 22n 0 22.0625n {vdd} 26n {vdd} 26.0625n 0 30n 0 30.0625n {vdd} 34n {vdd} 34.0625n 0
++ 42n 0 42.0625n {vdd} 46n {vdd} 46.0625n 0 50n 0 50.0625n {vdd} 70n {vdd} 70.0625n 0)
+VRST rsts 0 PWL(0 0 0.5n 0 0.5625n {vdd})
+
+.control
+reset
+tran 2p 78n 0 5p
+let clk = v(clk)
+let b0 = v(b0)
+let b1 = v(b1)
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+let idd = -i(vddm)
+let vbi = v(xdut.xcore.vbi)
+let vb = v(xdut.xcore.vb)
+let vci = v(vc)
+let vcfi = v(vcf)
+linearize clk b0 b1 ip in qp qn idd vbi vb vci vcfi
+set wr_singlescale
+set wr_vecnames
+wrdata typ.txt clk b0 b1 ip in qp qn idd vbi vb vci vcfi
+.endc
+.end

@@ -1,0 +1,68 @@
+* vcsearch: sets vcset for 4.0 GHz by bisection on 8 ns pulses
+.control
+set vclo = 0.1
+set vchi = 1.1
+set bracket = 0
+set step = 0
+alterparam tune = 1
+
+* BRACKET, THEN EIGHT STEPS
+* f comes from eight periods after the first rising zero crossing past t0 + 1.0 ns; a pulse
+* whose ninth crossing falls outside t1 - 0.1 ns counts as too slow
+repeat 10
+  if $step = 0
+    let vctry = 0.1
+  else
+    if $step = 1
+      let vctry = 1.1
+    else
+      let vctry = ($vclo + $vchi) / 2
+    end
+  end
+  set vctry = "$&vctry"
+  alterparam vcset = $vctry
+  reset
+  tran 5p 9.5n
+  let vi = v(ip) - v(in)
+  let tcb = -1
+  let tce = -1
+  meas tran tcb when vi=0 rise=1 td=2.03n
+  meas tran tce when vi=0 rise=9 td=2.03n
+  let fast = 0
+  if tcb > 0 & tce > tcb & tce < 8.93n
+    if 8 / (tce - tcb) > 4e9
+      let fast = 1
+    end
+  end
+  if $step = 0
+    if fast = 1
+      set bracket = 1
+    end
+  end
+  if $step = 1
+    if fast = 0
+      set bracket = 2
+    end
+  end
+  if $step > 1
+    if fast = 1
+      set vchi = $vctry
+    else
+      set vclo = $vctry
+    end
+  end
+  echo "search step $step at vc $vctry: tcb $&tcb tce $&tce fast $&fast"
+  let step = $step + 1
+  set step = "$&step"
+end
+
+let vcfound = ($vclo + $vchi) / 2
+set vcfound = "$&vcfound"
+if $bracket = 0
+  echo "vc_v = $vcfound"
+else
+  echo "Error: VC search, 4.0 GHz is not inside f(0.1 V) to f(1.1 V) (bracket $bracket: 1 too fast at 0.1 V, 2 too slow at 1.1 V)"
+end
+alterparam tune = 0
+alterparam vcset = $vcfound
+.endc

@@ -1,0 +1,700 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+NS = 1e-9
+SYMBOLS = ("00", "10", "11", "01")
+IDEAL_STEP = {"00": 0.0, "10": 90.0, "11": 180.0, "01": 270.0}
+
+FREQUENCY_WINDOW = (1.0 * NS, 0.1 * NS)  # after t0, before t1
+SETTLED_WINDOW = (1.4 * NS, 0.1 * NS)
+PHASE_CENTRE = 1.5 * NS
+PHASE_POINTS = 512
+SETTLE_BAND = 0.10
+OFF_FRACTION = 0.10
+DECODE_LIMIT = 45.0
+BIAS_BAND = 0.02
+IDLE_WINDOW = 10 * NS
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVE FILES
+
+def read_waves(path):
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+    names = None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if names is None:
+            names = [field.lower() for field in fields]
+            _check_header(path, number, names)
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} values in a row of {len(names)} columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric value") from None
+
+    if names is None:
+        raise MeasureError(f"{path}: empty file, no column names")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+
+    data = np.array(rows)
+    bad = np.nonzero(~np.all(np.isfinite(data), axis=1))[0]
+    if bad.size:
+        raise MeasureError(f"{path}: non-finite value in data row {bad[0] + 1}")
+    steps = np.diff(data[:, 0])
+    bad = np.nonzero(steps <= 0)[0]
+    if bad.size:
+        raise MeasureError(
+            f"{path}: time does not increase at data row {bad[0] + 2} "
+            f"({data[bad[0], 0]:.6g} s then {data[bad[0] + 1, 0]:.6g} s)")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def _check_header(path, number, names):
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasureError(f"{path}:{number}: first line holds numbers, not column names")
+    if names[0] != "time":
+        raise MeasureError(f"{path}:{number}: first column is {names[0]}, not time")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}:{number}: repeated column {', '.join(repeated)}")
+
+
+# CIRCULAR STATISTICS
+
+def wrap(degrees):
+    wrapped = (np.asarray(degrees, dtype=float) + 180.0) % 360.0 - 180.0
+    return float(wrapped) if wrapped.ndim == 0 else wrapped
+
+
+def circular_mean(degrees):
+    angles = np.radians(np.asarray(degrees, dtype=float))
+    if angles.size == 0:
+        raise MeasureError("no phases to average")
+    resultant = np.sum(np.exp(1j * angles))
+    if abs(resultant) < 1e-6 * angles.size:
+        raise MeasureError("phases cancel, circular mean undefined")
+    return float(np.degrees(np.angle(resultant)))
+
+
+def circular_spread(degrees):
+    angles = np.sort(np.asarray(degrees, dtype=float) % 360.0)
+    if angles.size == 0:
+        raise MeasureError("no phases for a spread")
+    gaps = np.diff(np.append(angles, angles[0] + 360.0))
+    return float(360.0 - gaps.max())
+
+
+# PULSES
+
+@dataclass
+class Pulse:
+    index: int
+    t0: float
+    t1: float
+    symbol: str = None
+    previous: str = None  # symbol of the pulse before, None for the first
+
+    def label(self):
+        return f"pulse {self.index} (t0 = {self.t0 / NS:.4f} ns)"
+
+
+def crossings(time, values, level, rising):
+    offset = values - level
+    if rising:
+        index = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+    else:
+        index = np.nonzero((offset[:-1] >= 0) & (offset[1:] < 0))[0]
+    fraction = -offset[index] / (offset[index + 1] - offset[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def symbol_of(bit0, bit1):
+    return f"{int(bit0)}{int(bit1)}"
+
+
+class Record:
+    def __init__(self, waves, vdd, lead=0, open_last=False, source="record"):
+        if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+            raise MeasureError(f"supply voltage {vdd!r} is not a positive number")
+        if lead < 0:
+            raise MeasureError(f"lead-in count {lead} is negative")
+        self.waves = waves
+        self.source = source
+        self.vdd = float(vdd)
+        self.lead = lead
+        self.open_last = open_last
+        self.time = self.column("time")
+        self.step = float(np.median(np.diff(self.time)))
+        self._memo = {}
+
+    def memo(self, key, make):
+        if key not in self._memo:
+            self._memo[key] = make()
+        return self._memo[key]
+
+    def column(self, name):
+        if name not in self.waves:
+            raise MeasureError(f"{self.source}: column {name} is missing")
+        return self.waves[name]
+
+    def require(self, *names):
+        for name in names:
+            self.column(name)
+
+    # signals
+    @property
+    def vi(self):
+        return self.memo("vi", lambda: self.column("ip") - self.column("in"))
+
+    @property
+    def vq(self):
+        return self.memo("vq", lambda: self.column("qp") - self.column("qn"))
+
+    def cumulative(self, key, make):
+        def integrate():
+            values = make()
+            areas = 0.5 * (values[1:] + values[:-1]) * np.diff(self.time)
+            return np.concatenate(([0.0], np.cumsum(areas)))
+        return self.memo(("cumulative", key), integrate)
+
+    def check_span(self, start, stop, what):
+        if start < self.time[0] or stop > self.time[-1]:
+            raise MeasureError(
+                f"{what} needs {start / NS:.4f} to {stop / NS:.4f} ns, "
+                f"record holds {self.time[0] / NS:.4f} to {self.time[-1] / NS:.4f} ns")
+
+    def sample(self, values, times, what):
+        times = np.asarray(times, dtype=float)
+        self.check_span(times.min(), times.max(), what)
+        return np.interp(times, self.time, values)
+
+    def integral(self, name, start, stop, what):
+        self.check_span(start, stop, what)
+        total = self.cumulative(name, lambda: self.column(name))
+        return float(np.interp(stop, self.time, total) - np.interp(start, self.time, total))
+
+    def grid(self, start, stop):
+        count = max(2, int(math.ceil((stop - start) / self.step)) + 1)
+        return np.linspace(start, stop, count)
+
+    # clock and symbols
+    @property
+    def rises(self):
+        return self.memo("rises",
+                         lambda: crossings(self.time, self.column("clk"), self.vdd / 2, True))
+
+    @property
+    def pulses(self):
+        return self.memo("pulses", self._find_pulses)
+
+    @property
+    def measured(self):
+        pulses = self.pulses
+        if len(pulses) <= self.lead:
+            raise MeasureError(
+                f"{self.source}: {len(pulses)} pulses, none left after {self.lead} lead-in pulses")
+        return pulses[self.lead:]
+
+    def _find_pulses(self):
+        clk = self.column("clk")
+        falls = crossings(self.time, clk, self.vdd / 2, False)
+        rises = self.rises
+        if rises.size == 0:
+            raise MeasureError(f"{self.source}: clk never rises through {self.vdd / 2:.4g} V")
+
+        pulses = []
+        for index, t0 in enumerate(rises):
+            later = falls[falls > t0]
+            if later.size == 0:
+                if index == rises.size - 1 and self.open_last:
+                    break
+                raise MeasureError(
+                    f"{self.source}: clk does not fall after t0 = {t0 / NS:.4f} ns")
+            pulses.append(Pulse(index, float(t0), float(later[0])))
+
+        if "b0" in self.waves and "b1" in self.waves:
+            threshold = self.vdd / 2
+            for pulse, before in zip(pulses, [None] + pulses[:-1]):
+                if before is None:
+                    pulse.symbol = "00"
+                    continue
+                bit0 = self.sample(self.column("b0"), before.t1, "symbol bits") > threshold
+                bit1 = self.sample(self.column("b1"), before.t1, "symbol bits") > threshold
+                pulse.symbol = symbol_of(bit0, bit1)
+                pulse.previous = before.symbol
+        return pulses
+
+    def next_rise(self, pulse):
+        later = self.rises[self.rises > pulse.t1]
+        return float(later[0]) if later.size else None
+
+    def mean_clock_period(self):
+        if self.rises.size < 2:
+            raise MeasureError(f"{self.source}: one clock edge, no clock period")
+        return float(np.mean(np.diff(self.rises)))
+
+
+# CARRIER FREQUENCY
+
+def carrier_frequency(record, pulse):
+    return record.memo(("frequency", pulse.index), lambda: _carrier_frequency(record, pulse))
+
+
+def _carrier_frequency(record, pulse):
+    start = pulse.t0 + FREQUENCY_WINDOW[0]
+    stop = pulse.t1 - FREQUENCY_WINDOW[1]
+    if stop <= start:
+        raise MeasureError(f"{pulse.label()}: clock high for {(pulse.t1 - pulse.t0) / NS:.3f} ns, "
+                           "too short for the frequency window")
+    record.check_span(start, stop, f"frequency window of {pulse.label()}")
+    zeros = record.memo("zeros", lambda: crossings(record.time, record.vi, 0.0, True))
+    zeros = zeros[(zeros >= start) & (zeros <= stop)]
+    if zeros.size < 3:
+        raise MeasureError(
+            f"{pulse.label()}: {zeros.size} rising zero crossings of vI between "
+            f"{start / NS:.4f} and {stop / NS:.4f} ns, need 3")
+    return (zeros.size - 1) / (zeros[-1] - zeros[0])
+
+
+# ENVELOPE
+
+def envelope(record, pulse, times):
+    frequency = carrier_frequency(record, pulse)
+    half = 0.25 / frequency  # half of the half-period window
+    times = np.asarray(times, dtype=float)
+    record.check_span(times.min() - half, times.max() + half, f"envelope of {pulse.label()}")
+    total = record.cumulative("power", lambda: record.vi ** 2 + record.vq ** 2)
+    energy = np.interp(times + half, record.time, total) - np.interp(times - half, record.time, total)
+    return np.sqrt(np.maximum(energy / (2 * half), 0.0))
+
+
+def settled_value(record, pulse):
+    start = pulse.t0 + SETTLED_WINDOW[0]
+    stop = pulse.t1 - SETTLED_WINDOW[1]
+    if stop <= start:
+        raise MeasureError(f"{pulse.label()}: clock high for {(pulse.t1 - pulse.t0) / NS:.3f} ns, "
+                           "too short for the settled window")
+    times = record.grid(start, stop)
+    values = envelope(record, pulse, times)
+    value = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+    if value <= 0:
+        raise MeasureError(f"{pulse.label()}: envelope is zero in the settled window")
+    return value
+
+
+def last_crossing(times, values, outside, level):
+    # Time where values last leave the region marked outside, interpolated towards level.
+    if not outside.any():
+        return times[0]
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(times) - 1:
+        return None
+    step = values[last + 1] - values[last]
+    fraction = 0.0 if step == 0 else float(np.clip((level - values[last]) / step, 0.0, 1.0))
+    return times[last] + fraction * (times[last + 1] - times[last])
+
+
+def settle_into_band(times, values, final, band):
+    outside = np.abs(values - final) > band
+    level = final
+    if outside.any():
+        last = np.nonzero(outside)[0][-1]
+        level = final + band if values[last] > final else final - band
+    crossing = last_crossing(times, values, outside, level)
+    return times[-1] if crossing is None else crossing
+
+
+def settling_time(record, pulse):
+    settled = settled_value(record, pulse)
+    times = record.grid(pulse.t0, pulse.t1 - SETTLED_WINDOW[1])
+    values = envelope(record, pulse, times)
+    return settle_into_band(times, values, settled, SETTLE_BAND * settled) - pulse.t0
+
+
+def turn_off_time(record, pulse):
+    # Returns the time and whether the envelope stayed low, since a record can end first.
+    frequency = carrier_frequency(record, pulse)
+    end = record.next_rise(pulse)
+    if end is None:
+        end = record.time[-1] - 0.25 / frequency
+    if end <= pulse.t1:
+        raise MeasureError(f"{pulse.label()}: record ends at the falling clock edge")
+
+    peak = float(envelope(record, pulse, record.grid(pulse.t0, end)).max())
+    if peak <= 0:
+        raise MeasureError(f"{pulse.label()}: envelope is zero through the pulse")
+    level = OFF_FRACTION * peak
+    times = record.grid(pulse.t1, end)
+    values = envelope(record, pulse, times)
+    crossing = last_crossing(times, values, values >= level, level)
+    if crossing is None:
+        return end - pulse.t1, False
+    return crossing - pulse.t1, True
+
+
+# PHASE AND AMPLITUDE
+
+def phase(record, pulse):
+    return record.memo(("phase", pulse.index), lambda: _phase(record, pulse))
+
+
+def _phase(record, pulse):
+    frequency = carrier_frequency(record, pulse)
+    period = 1.0 / frequency
+    start = pulse.t0 + PHASE_CENTRE - period / 2
+    times = start + period * np.arange(PHASE_POINTS) / PHASE_POINTS
+    values = record.sample(record.vi, np.append(times, start + period), f"phase of {pulse.label()}")
+    rotated = np.sum(values[:-1] * np.exp(-2j * np.pi * frequency * (times - pulse.t0)))
+    return float(np.degrees(np.angle(rotated)))
+
+
+def amplitude(record, pulse, values, name):
+    frequency = carrier_frequency(record, pulse)
+    period = 1.0 / frequency
+    start = pulse.t0 + SETTLED_WINDOW[0]
+    stop = pulse.t1 - SETTLED_WINDOW[1]
+    count = int(math.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"{pulse.label()}: no whole carrier period of {name} "
+                           "in the settled window")
+    record.check_span(start, start + count * period, f"amplitude of {pulse.label()}")
+
+    halves = []
+    for number in range(count):
+        low = start + number * period
+        high = low + period
+        inside = (record.time > low) & (record.time < high)
+        edges = np.interp([low, high], record.time, values)
+        samples = np.concatenate((values[inside], edges))
+        halves.append(0.5 * (samples.max() - samples.min()))
+    return float(np.mean(halves))
+
+
+@dataclass
+class PhaseSummary:
+    means: dict
+    errors: dict
+    worst: float
+    decoded: int
+
+
+def phase_summary(record, pulses):
+    phases = {pulse.index: phase(record, pulse) for pulse in pulses}
+    means = {}
+    for symbol in SYMBOLS:
+        chosen = [phases[pulse.index] for pulse in pulses if pulse.symbol == symbol]
+        if not chosen:
+            raise MeasureError(f"no measured pulse of symbol {symbol}")
+        try:
+            means[symbol] = circular_mean(chosen)
+        except MeasureError as error:
+            raise MeasureError(f"symbol {symbol}: {error}") from None
+
+    errors = {symbol: wrap(means[symbol] - means["00"] - IDEAL_STEP[symbol])
+              for symbol in SYMBOLS[1:]}
+    worst = max(abs(value) for value in errors.values())
+    decoded = sum(
+        1 for pulse in pulses
+        if abs(wrap(phases[pulse.index] - means["00"] - IDEAL_STEP[pulse.symbol])) <= DECODE_LIMIT)
+    return PhaseSummary(means, errors, worst, decoded)
+
+
+def preceding_symbol_spread(record, pulses):
+    worst = 0.0
+    for symbol in SYMBOLS:
+        chosen = [pulse for pulse in pulses if pulse.symbol == symbol and pulse.previous]
+        missing = [other for other in SYMBOLS if other not in {pulse.previous for pulse in chosen}]
+        if missing:
+            raise MeasureError(f"no measured pulse of symbol {symbol} after symbol "
+                               f"{', '.join(missing)}")
+        worst = max(worst, circular_spread([phase(record, pulse) for pulse in chosen]))
+    return worst
+
+
+# SUPPLY AND BIAS
+
+def energy_per_period(record, pulses):
+    period = record.mean_clock_period()
+    start = pulses[0].t0
+    stop = pulses[-1].t0 + period
+    if stop > record.time[-1]:
+        raise MeasureError(f"record ends at {record.time[-1] / NS:.4f} ns, "
+                           f"before the last period ends at {stop / NS:.4f} ns")
+    charge = record.integral("idd", start, stop, "energy")
+    return record.vdd * charge / len(pulses)
+
+
+def node_settling(record, pulse, name):
+    values = record.column(name)
+    stop = pulse.t1 - SETTLED_WINDOW[1]
+    times = record.grid(pulse.t0, stop)
+    trace = record.sample(values, times, f"{name} of {pulse.label()}")
+    final = float(trace[-1])
+    return settle_into_band(times, trace, final, BIAS_BAND * abs(final)) - pulse.t0
+
+
+def largest_step(record, pulses, names):
+    if len(pulses) < 2:
+        raise MeasureError("one measured pulse, no step between pulses")
+    starts = [pulse.t0 for pulse in pulses]
+    return max(float(np.max(np.abs(np.diff(record.sample(record.column(name), starts, name)))))
+               for name in names)
+
+
+def idle_interval(record):
+    pulses = record.pulses
+    if len(pulses) < 2:
+        raise MeasureError(f"{record.source}: {len(pulses)} pulse, no interval between pulses")
+    lengths = [after.t0 - before.t1 for before, after in zip(pulses[:-1], pulses[1:])]
+    index = int(np.argmax(lengths))
+    if lengths[index] < IDLE_WINDOW:
+        raise MeasureError(f"longest interval with clk low is {lengths[index] / NS:.3f} ns, "
+                           f"under {IDLE_WINDOW / NS:.0f} ns")
+    return index + 1  # index of the first pulse after it
+
+
+# BENCHES
+
+class Report:
+    def __init__(self):
+        self.figures = {}
+        self.errors = []
+        self.notes = []
+
+    def add(self, name, compute):
+        try:
+            value = float(compute())
+        except MeasureError as error:
+            self.fail(name, error)
+            return
+        if not math.isfinite(value):
+            self.fail(name, "value is not finite")
+            return
+        self.figures[name] = value
+
+    def fail(self, name, cause):
+        self.errors.append(f"{name}: {cause}")
+
+    def order(self, names):
+        self.figures = {name: self.figures[name] for name in names if name in self.figures}
+
+
+PHASE_NAMES = ["phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
+               "step_10_deg", "step_11_deg", "step_01_deg"]
+
+
+def phase_figures(report, record, pulses):
+    names = ["symbols_ok", "phase_err_deg"] + PHASE_NAMES
+    try:
+        summary = phase_summary(record, pulses)
+    except MeasureError as error:
+        for name in names:
+            report.fail(name, error)
+        return
+
+    values = {"symbols_ok": summary.decoded, "phase_err_deg": summary.worst}
+    for symbol in SYMBOLS:
+        values[f"phase_{symbol}_deg"] = summary.means[symbol]
+    for symbol in SYMBOLS[1:]:
+        # Print the ideal step plus its error, so that 270 reads 270 and not -90.
+        values[f"step_{symbol}_deg"] = IDEAL_STEP[symbol] + summary.errors[symbol]
+    for name in names:
+        report.add(name, lambda name=name: values[name])
+
+
+def mean_frequency(record, pulses):
+    return float(np.mean([carrier_frequency(record, pulse) for pulse in pulses])) / 1e9
+
+
+def measure_typ(record):
+    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "idd", "vbi", "vb", "vci", "vcfi")
+    pulses = record.measured
+    report = Report()
+
+    def turn_off():
+        times = []
+        for pulse in pulses:
+            value, stayed = turn_off_time(record, pulse)
+            if not stayed:
+                report.notes.append(
+                    f"off_ns is a lower bound, the envelope of {pulse.label()} is still above "
+                    f"{OFF_FRACTION:.0%} of its peak at {(pulse.t1 + value) / NS:.4f} ns")
+            times.append(value)
+        return max(times) / NS
+
+    def smallest_amplitude():
+        return 1e3 * min(amplitude(record, pulse, values, name)
+                         for pulse in pulses
+                         for values, name in ((record.vi, "vI"), (record.vq, "vQ")))
+
+    phase_figures(report, record, pulses)
+    report.add("f_ghz", lambda: mean_frequency(record, pulses))
+    report.add("settle_ns", lambda: max(settling_time(record, pulse) for pulse in pulses) / NS)
+    report.add("prev_dep_deg", lambda: preceding_symbol_spread(record, pulses))
+    report.add("off_ns", turn_off)
+    report.add("amp_min_mv", smallest_amplitude)
+    report.add("energy_pj", lambda: energy_per_period(record, pulses) * 1e12)
+    for node in ("vbi", "vb"):
+        report.add(f"{node}_settle_ns",
+                   lambda node=node: max(node_settling(record, pulse, node)
+                                         for pulse in pulses) / NS)
+    report.add("vc_step_mv", lambda: 1e3 * largest_step(record, pulses, ("vci", "vcfi")))
+
+    report.order(["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "off_ns",
+                  "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv"]
+                 + PHASE_NAMES)
+    return report
+
+
+def measure_mc(record):
+    record.require("clk", "b0", "b1", "ip", "in")
+    pulses = record.measured
+    report = Report()
+    phase_figures(report, record, pulses)
+    report.add("f_ghz", lambda: mean_frequency(record, pulses))
+    report.order(["phase_err_deg"] + PHASE_NAMES + ["symbols_ok", "f_ghz"])
+    return report
+
+
+def measure_tune(low, high):
+    report = Report()
+    for name, record in (("f_lo_ghz", low), ("f_hi_ghz", high)):
+        def single(record=record):
+            record.require("clk", "ip", "in")
+            pulses = record.measured
+            if len(pulses) != 1:
+                raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
+            return carrier_frequency(record, pulses[0]) / 1e9
+        report.add(name, single)
+    return report
+
+
+def measure_powerup(record):
+    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "idd")
+    report = Report()
+    report.add("first_settle_ns", lambda: settling_time(record, record.pulses[0]) / NS)
+
+    try:
+        after = record.pulses[idle_interval(record)]
+    except MeasureError as error:
+        for name in ("idle_ua", "idle_out_mv", "idle_phase_dev_deg"):
+            report.fail(name, error)
+        return report
+    start = after.t0 - IDLE_WINDOW
+
+    def idle_output():
+        record.check_span(start, after.t0, "idle output")
+        inside = (record.time >= start) & (record.time <= after.t0)
+        peaks = [np.max(np.abs(np.append(values[inside],
+                                          np.interp([start, after.t0], record.time, values))))
+                 for values in (record.vi, record.vq)]
+        return 1e3 * max(peaks)
+
+    def idle_phase():
+        first = max(1, record.lead)
+        earlier = [pulse for pulse in record.pulses[first:after.index]
+                   if pulse.symbol == after.symbol]
+        if not earlier:
+            raise MeasureError(f"no earlier pulse of symbol {after.symbol} after the first "
+                               f"to compare with {after.label()}")
+        return wrap(phase(record, after) - circular_mean([phase(record, pulse)
+                                                          for pulse in earlier]))
+
+    report.add("idle_ua",
+               lambda: 1e6 * record.integral("idd", start, after.t0, "idle current") / IDLE_WINDOW)
+    report.add("idle_out_mv", idle_output)
+    report.add("idle_phase_dev_deg", idle_phase)
+    return report
+
+
+# COMMAND LINE
+
+def load(path, vdd, lead, open_last):
+    return Record(read_waves(path), vdd, lead=lead, open_last=open_last, source=str(path))
+
+
+def supply_voltage(text):
+    source = "--vdd"
+    if text is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        source = "SIGNOFF_VDD"
+    if text is None:
+        raise MeasureError("no supply voltage, give --vdd or set SIGNOFF_VDD")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{source} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{source} = {text!r} is not a positive voltage")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="velkick.measure",
+                                     description="Figures of a Velkick bench run from its waves.")
+    parser.add_argument("bench", choices=("typ", "mc", "tune", "powerup"))
+    parser.add_argument("files", nargs="+")
+    parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
+    parser.add_argument("--open-last", action="store_true",
+                        help="drop a last pulse that the record cuts off before clk falls")
+    arguments = parser.parse_args(argv)
+
+    expected = 2 if arguments.bench == "tune" else 1
+    if len(arguments.files) != expected:
+        parser.error(f"{arguments.bench} takes {expected} wave file(s), "
+                     f"got {len(arguments.files)}")
+
+    try:
+        vdd = supply_voltage(arguments.vdd)
+        records = [load(path, vdd, arguments.lead, arguments.open_last)
+                   for path in arguments.files]
+        if arguments.bench == "typ":
+            report = measure_typ(records[0])
+        elif arguments.bench == "mc":
+            report = measure_mc(records[0])
+        elif arguments.bench == "tune":
+            report = measure_tune(*records)
+        else:
+            report = measure_powerup(records[0])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for note in report.notes:
+        print(f"note: {note}")
+    for name, value in report.figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in report.errors:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if report.errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

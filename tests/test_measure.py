@@ -1,0 +1,652 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from velkick import measure
+from velkick.measure import MeasureError, Record
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases as cases  # noqa: E402
+from make_cases import NS, PS, Shot  # noqa: E402
+
+VDD = 1.2
+LEAD = ["00", "00"]
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def record_of(shots, lead=0, open_last=False, **options):
+    return Record(cases.waves(shots, open_last=open_last, **options), VDD, lead=lead,
+                  open_last=open_last)
+
+
+def run(*arguments, vdd=VDD, environment_vdd=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
+    environment.pop("SIGNOFF_VDD", None)
+    if environment_vdd is not None:
+        environment["SIGNOFF_VDD"] = environment_vdd
+    command = [sys.executable, "-m", "velkick.measure", *map(str, arguments)]
+    if vdd is not None:
+        command += ["--vdd", str(vdd)]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures_of(result):
+    figures = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("note: "):
+            continue
+        match = FIGURE_LINE.match(line)
+        assert match, f"stray line on stdout: {line!r}"
+        value = float(match.group(2))
+        assert math.isfinite(value)
+        figures[match.group(1)] = value
+    return figures
+
+
+def typ_shots(offsets=None, **common):
+    return cases.sequence(LEAD + cases.de_bruijn(), base_phase=40.0, offsets=offsets, **common)
+
+
+def pair_offsets(symbols, table):
+    return {index: table.get((symbols[index - 1], symbols[index]), 0.0)
+            for index in range(1, len(symbols))}
+
+
+def expected_settling(shot, frequency=4e9):
+    """Settling of a quadrature burst with an exponential rise, from the windowed envelope."""
+    width = 0.5 / frequency
+    z = width / (2 * shot.rise)
+    k1 = math.sinh(z) / z
+    k2 = math.sinh(2 * z) / (2 * z)
+    start = shot.t0 + shot.delay
+
+    def envelope(t):
+        x = np.exp(-(t - start) / shot.rise)
+        return shot.amplitude * np.sqrt(1 - 2 * x * k1 + x * x * k2)
+
+    window = np.linspace(shot.t0 + 1.4 * NS, shot.t1 - 0.1 * NS, 20001)
+    settled = np.mean(envelope(window))
+    low, high = start + width / 2, shot.t0 + 1.4 * NS
+    assert envelope(low) < 0.9 * settled < envelope(high)
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if envelope(middle) < 0.9 * settled else (low, middle)
+    return low - shot.t0
+
+
+# WAVE FILES
+
+def test_generated_cases_are_current(tmp_path):
+    cases.main(tmp_path)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+def test_case_files_are_small():
+    assert sum(path.stat().st_size for path in CASES.glob("*.txt")) < 300_000
+
+
+def test_read_waves_names_and_rows():
+    waves = measure.read_waves(CASES / "f2g8_2ns.txt")
+    assert list(waves) == ["time", "clk", "ip", "in"]
+    assert waves["time"][0] == 0.0
+    assert waves["time"][1] == pytest.approx(5 * PS)
+    assert len(waves["time"]) == 501
+
+
+def test_read_waves_ngspice_layout(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time clk\n 0.000000000e+00  0.000000000e+00\n"
+                    " 1.000000000e-12  5.999900000e-01\n")
+    waves = measure.read_waves(path)
+    assert waves["clk"][1] == pytest.approx(0.59999)
+
+
+BROKEN_IN_FILE = ["bad_empty.txt", "bad_header_only.txt", "bad_no_header.txt",
+                  "bad_first_column.txt", "bad_text_value.txt", "bad_nan_value.txt",
+                  "bad_short_row.txt", "bad_time_order.txt", "bad_repeated_column.txt"]
+
+
+@pytest.mark.parametrize("name", BROKEN_IN_FILE)
+def test_broken_file_raises(name):
+    with pytest.raises(MeasureError):
+        measure.read_waves(CASES / name)
+
+
+@pytest.mark.parametrize("name", BROKEN_IN_FILE + ["bad_missing_column.txt", "no_such_file.txt"])
+def test_broken_file_fails_command(name):
+    result = run("tune", CASES / name, CASES / "f4g6_8ns.txt")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert "f_lo_ghz" not in result.stdout
+
+
+def test_missing_column_is_named():
+    result = run("tune", CASES / "bad_missing_column.txt", CASES / "f4g6_8ns.txt")
+    assert result.returncode != 0
+    assert "f_lo_ghz" in result.stderr and "column in is missing" in result.stderr
+
+
+def test_supply_from_environment():
+    result = run("tune", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt", vdd=None,
+                 environment_vdd="1.2")
+    assert result.returncode == 0
+    assert figures_of(result)["f_lo_ghz"] == pytest.approx(2.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("vdd, environment_vdd", [(None, None), ("abc", None), ("-1.2", None),
+                                                  (None, "nan")])
+def test_supply_missing_or_garbled_fails(vdd, environment_vdd):
+    result = run("tune", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt", vdd=vdd,
+                 environment_vdd=environment_vdd)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_wrong_file_count_fails():
+    assert run("tune", CASES / "f2g8_8ns.txt").returncode != 0
+    assert run("mc", CASES / "f2g8_8ns.txt", CASES / "f2g8_8ns.txt").returncode != 0
+
+
+# CLOCK EDGES AND SYMBOLS
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_clock_edges_at_half_supply(vdd):
+    shots = [Shot(t0=1.0 * NS), Shot(t0=5.0 * NS, width=3 * NS)]
+    record = Record(cases.waves(shots, vdd=vdd), vdd)
+    edges = [(pulse.t0, pulse.t1) for pulse in record.pulses]
+    assert edges == [(pytest.approx(1.0 * NS, abs=0.01 * PS), pytest.approx(3.0 * NS, abs=0.01 * PS)),
+                     (pytest.approx(5.0 * NS, abs=0.01 * PS), pytest.approx(8.0 * NS, abs=0.01 * PS))]
+
+
+def test_clock_edges_wrong_supply_moves_them():
+    shots = [Shot(t0=1.0 * NS)]
+    record = Record(cases.waves(shots, vdd=1.2), 1.5)
+    assert record.pulses[0].t0 > 1.0 * NS + 5 * PS
+
+
+def test_open_last_pulse():
+    shots = [Shot(t0=1.0 * NS), Shot(t0=5.0 * NS)]
+    options = dict(stop=6.5 * NS)
+    with pytest.raises(MeasureError, match="does not fall"):
+        record_of(shots, open_last=False, **options).pulses
+    waves = cases.waves(shots, open_last=True, **options)
+    assert len(Record(waves, VDD, open_last=True).pulses) == 1
+    with pytest.raises(MeasureError, match="does not fall"):
+        Record(waves, VDD, open_last=False).pulses
+
+
+def test_no_clock_edge_fails():
+    waves = cases.waves([Shot(t0=1.0 * NS)])
+    waves["clk"] = np.zeros_like(waves["clk"])
+    with pytest.raises(MeasureError, match="never rises"):
+        Record(waves, VDD).pulses
+
+
+def test_symbols_read_at_previous_fall():
+    symbols = ["00", "11", "10", "01", "00", "10", "11"]
+    record = record_of(cases.sequence(symbols))
+    pulses = record.pulses
+    assert [pulse.symbol for pulse in pulses] == symbols
+    assert [pulse.previous for pulse in pulses] == [None] + symbols[:-1]
+
+    # at each t0 the bits already show the symbol of the pulse after it
+    starts = [pulse.t0 for pulse in pulses]
+    bit0 = np.interp(starts, record.time, record.column("b0")) > VDD / 2
+    bit1 = np.interp(starts, record.time, record.column("b1")) > VDD / 2
+    shown = [measure.symbol_of(first, second) for first, second in zip(bit0, bit1)]
+    assert shown[:-1] == symbols[1:]
+
+
+def test_lead_pulses_set_the_previous_symbol():
+    record = record_of(cases.sequence(["00", "01", "10", "11"]), lead=2)
+    assert [pulse.symbol for pulse in record.measured] == ["10", "11"]
+    assert record.measured[0].previous == "01"
+
+
+def test_lead_longer_than_record_fails():
+    with pytest.raises(MeasureError, match="lead-in"):
+        record_of(cases.sequence(["00", "10"]), lead=2).measured
+
+
+# CARRIER FREQUENCY
+
+def test_2g8_in_2ns_fails():
+    record = measure.load(CASES / "f2g8_2ns.txt", VDD, 0, False)
+    with pytest.raises(MeasureError, match="2 rising zero crossings"):
+        measure.carrier_frequency(record, record.pulses[0])
+
+
+def test_tune_reads_each_file():
+    result = run("tune", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert list(figures) == ["f_lo_ghz", "f_hi_ghz"]
+    assert figures["f_lo_ghz"] == pytest.approx(2.800, abs=1e-3)
+    assert figures["f_hi_ghz"] == pytest.approx(4.600, abs=1e-3)
+
+    figures = figures_of(run("tune", CASES / "f4g6_8ns.txt", CASES / "f2g8_8ns.txt"))
+    assert figures["f_lo_ghz"] == pytest.approx(4.600, abs=1e-3)
+    assert figures["f_hi_ghz"] == pytest.approx(2.800, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high, failing", [("f2g8_2ns.txt", "f4g6_8ns.txt", "f_lo_ghz"),
+                                                ("f4g6_8ns.txt", "f2g8_2ns.txt", "f_hi_ghz")])
+def test_tune_short_pulse_fails(low, high, failing):
+    result = run("tune", CASES / low, CASES / high)
+    assert result.returncode != 0
+    assert f"error: {failing}:" in result.stderr
+    assert "crossings" in result.stderr
+    assert failing not in result.stdout
+
+
+def test_tune_needs_one_pulse():
+    record = record_of(cases.sequence(["00", "00"], width=8 * NS, period=10 * NS))
+    report = measure.measure_tune(record, record)
+    assert "expected one" in report.errors[0]
+
+
+def test_frequency_on_irregular_time():
+    waves = measure.read_waves(CASES / "f2g8_8ns.txt")
+    generator = np.random.default_rng(7)
+    time = np.sort(generator.uniform(waves["time"][0], waves["time"][-1], 4000))
+    time = np.unique(np.concatenate(([waves["time"][0]], time, [waves["time"][-1]])))
+    shot = cases.tune_shot(2.8e9, 8 * NS, 90.0)
+    vi, _ = cases.carrier(time, shot)
+    irregular = {"time": time, "clk": np.interp(time, waves["time"], waves["clk"]),
+                 "ip": 0.6 + vi / 2, "in": 0.6 - vi / 2}
+    record = Record(irregular, VDD)
+    assert measure.carrier_frequency(record, record.pulses[0]) == pytest.approx(2.8e9, abs=1e6)
+
+
+# PHASE
+
+@pytest.mark.parametrize("phi", [37.0, -120.0, 150.0, 0.0])
+@pytest.mark.parametrize("frequency", [4.0e9, 3.7e9])
+def test_phase_of_cosine(phi, frequency):
+    for sign in (1, -1):
+        record = record_of([Shot(t0=1.123 * NS, phase=sign * phi, frequency=frequency)])
+        pulse = record.pulses[0]
+        assert measure.phase(record, pulse) == pytest.approx(sign * phi, abs=0.05)
+
+
+def test_phase_is_taken_around_1p5ns():
+    # The carrier only exists from 1.05 to 1.67 ns after t0, so a window placed elsewhere
+    # would see part of a period and read a wrong angle.
+    shot = Shot(t0=1.0 * NS, phase=183.6, delay=1.05 * NS, rise=0, stop=-0.33 * NS, fall=0)
+    record = record_of([shot])
+    pulse = record.pulses[0]
+    assert measure.carrier_frequency(record, pulse) == pytest.approx(4e9, rel=1e-4)
+    assert measure.phase(record, pulse) == pytest.approx(-176.4, abs=0.05)
+
+
+def test_phase_follows_the_sign_of_vi():
+    waves = cases.waves([Shot(t0=1.0 * NS, phase=37.0)])
+    waves["ip"], waves["in"] = waves["in"], waves["ip"]
+    record = Record(waves, VDD)
+    assert measure.phase(record, record.pulses[0]) == pytest.approx(-143.0, abs=0.05)
+
+
+def mc_record(offsets, base_phase=40.0, lead=LEAD):
+    symbols = lead + ["00", "10", "11", "01"]
+    shifted = {len(lead) + index: value for index, value in offsets.items()}
+    return record_of(cases.sequence(symbols, base_phase=base_phase, offsets=shifted),
+                     lead=len(lead))
+
+
+def test_phase_steps_with_one_error():
+    record = mc_record({2: 6.0})
+    summary = measure.phase_summary(record, record.measured)
+    assert summary.worst == pytest.approx(6.0, abs=0.05)
+    assert summary.errors["11"] == pytest.approx(6.0, abs=0.05)
+    assert summary.errors["10"] == pytest.approx(0.0, abs=0.05)
+    assert summary.means["00"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offsets, worst", [({1: -5.0, 3: 3.0}, 5.0), ({1: 3.0, 3: -5.0}, 5.0),
+                                            ({1: 2.0, 2: -7.0}, 7.0), ({1: -7.0, 2: 2.0}, 7.0),
+                                            ({0: 4.0}, 4.0), ({0: -4.0, 3: 1.0}, 5.0)])
+def test_phase_error_takes_the_largest_magnitude(offsets, worst):
+    record = mc_record(offsets)
+    assert measure.phase_summary(record, record.measured).worst == pytest.approx(worst, abs=0.05)
+
+
+@pytest.mark.parametrize("base_phase", [175.0, -100.0, -179.0])
+def test_phase_steps_wrap(base_phase):
+    record = mc_record({2: 3.0}, base_phase=base_phase)
+    report = measure.measure_mc(record)
+    assert report.figures["phase_err_deg"] == pytest.approx(3.0, abs=0.05)
+    assert report.figures["step_10_deg"] == pytest.approx(90.0, abs=0.05)
+    assert report.figures["step_11_deg"] == pytest.approx(183.0, abs=0.05)
+    assert report.figures["step_01_deg"] == pytest.approx(270.0, abs=0.05)
+    assert report.figures["phase_00_deg"] == pytest.approx(measure.wrap(base_phase), abs=0.05)
+
+
+def test_phase_needs_every_symbol():
+    record = record_of(cases.sequence(LEAD + ["00", "10", "10", "01"]), lead=2)
+    report = measure.measure_mc(record)
+    assert any(line.startswith("phase_err_deg:") and "symbol 11" in line
+               for line in report.errors)
+
+
+def test_lead_pulses_are_left_out_of_the_phases():
+    # a lead-in pulse 30 degrees off would move the mean 00 phase if it counted
+    record = record_of(cases.sequence(LEAD + ["00", "10", "11", "01"], offsets={1: 30.0}),
+                       lead=2)
+    assert measure.phase_summary(record, record.measured).worst == pytest.approx(0.0, abs=0.05)
+
+
+def test_mc_command(tmp_path):
+    path = tmp_path / "mc.txt"
+    cases.write_waves(path, cases.waves(cases.sequence(LEAD + ["00", "10", "11", "01"],
+                                                       base_phase=-60.0,
+                                                       offsets={4: -6.5}), step=2 * PS))
+    result = run("mc", path, "--lead", 2)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["phase_err_deg"] == pytest.approx(6.5, abs=0.05)
+    assert figures["step_11_deg"] == pytest.approx(173.5, abs=0.05)
+    assert figures["phase_00_deg"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["symbols_ok"] == 4
+    assert figures["f_ghz"] == pytest.approx(4.0, abs=1e-3)
+
+
+# PRECEDING SYMBOL AND DECODING
+
+@pytest.mark.parametrize("table, expected", [
+    ({("01", "11"): 3.0, ("10", "11"): -1.5, ("00", "10"): 2.0}, 4.5),
+    ({("01", "10"): 3.0, ("11", "10"): -1.5, ("00", "11"): 2.0}, 4.5),
+    ({("01", "01"): -2.5, ("11", "00"): 1.0}, 2.5),
+    ({("01", "01"): 1.0, ("11", "00"): -2.5}, 2.5),
+])
+def test_preceding_symbol_spread(table, expected):
+    symbols = LEAD + cases.de_bruijn()
+    record = record_of(typ_shots(pair_offsets(symbols, table)), lead=2)
+    spread = measure.preceding_symbol_spread(record, record.measured)
+    assert spread == pytest.approx(expected, abs=0.05)
+
+
+def test_preceding_symbol_spread_across_180():
+    symbols = LEAD + cases.de_bruijn()
+    table = {("00", "11"): 2.0, ("01", "11"): -2.0}
+    shots = cases.sequence(symbols, base_phase=0.0, offsets=pair_offsets(symbols, table))
+    record = record_of(shots, lead=2)
+    assert measure.preceding_symbol_spread(record, record.measured) == pytest.approx(4.0, abs=0.05)
+
+
+def test_preceding_symbol_needs_every_pair():
+    record = mc_record({})
+    with pytest.raises(MeasureError, match="after symbol"):
+        measure.preceding_symbol_spread(record, record.measured)
+
+
+@pytest.mark.parametrize("offset, decoded", [(60.0, 16), (-60.0, 16), (40.0, 17), (-40.0, 17),
+                                             (180.0, 16)])
+def test_decoded_symbols(offset, decoded):
+    symbols = LEAD + cases.de_bruijn()
+    record = record_of(typ_shots({symbols.index("11"): offset}), lead=2)
+    assert measure.phase_summary(record, record.measured).decoded == decoded
+
+
+# AMPLITUDE
+
+def test_300mv_sinusoid_reads_300mv():
+    record = measure.load(CASES / "sine300.txt", VDD, 0, False)
+    pulse = record.pulses[0]
+    for values, name in ((record.vi, "vI"), (record.vq, "vQ")):
+        assert measure.amplitude(record, pulse, values, name) == pytest.approx(0.300, rel=0.01)
+
+
+def typ_report(shots, lead=0, **options):
+    return measure.measure_typ(record_of(shots, lead=lead, **options))
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.30, 0.25), (0.30, 0.30), 250.0), ((0.25, 0.30), (0.30, 0.30), 250.0),
+    ((0.30, 0.30), (0.26, 0.29), 260.0), ((0.29, 0.26), (0.30, 0.30), 260.0),
+])
+def test_amplitude_takes_the_smallest(first, second, expected):
+    shots = [Shot(t0=1.0 * NS, amplitude=first[0], q_amplitude=first[1]),
+             Shot(t0=5.0 * NS, amplitude=second[0], q_amplitude=second[1])]
+    report = typ_report(shots)
+    assert report.figures["amp_min_mv"] == pytest.approx(expected, rel=0.005)
+
+
+def test_amplitude_needs_a_whole_period():
+    # 1.7 ns high leaves 0.2 ns of settled window, under one 4 GHz period
+    record = record_of([Shot(t0=1.0 * NS, width=1.7 * NS, phase=241.2)])
+    pulse = record.pulses[0]
+    assert measure.carrier_frequency(record, pulse) == pytest.approx(4e9, rel=1e-4)
+    with pytest.raises(MeasureError, match="whole carrier period"):
+        measure.amplitude(record, pulse, record.vi, "vI")
+
+
+# SETTLING AND TURN-OFF
+
+@pytest.mark.parametrize("rise", [0.08 * NS, 0.15 * NS])
+def test_settling_of_exponential_envelope(rise):
+    shot = Shot(t0=1.0 * NS, delay=0.2 * NS, rise=rise)
+    record = record_of([shot])
+    expected = expected_settling(shot)
+    assert measure.settling_time(record, record.pulses[0]) == pytest.approx(expected, abs=1 * PS)
+    assert 0.2 * NS + rise * math.log(10) < expected < 0.2 * NS + rise * math.log(10) + 20 * PS
+
+
+def test_settling_that_never_ends():
+    record = record_of([Shot(t0=1.0 * NS, rise=3 * NS)])
+    assert measure.settling_time(record, record.pulses[0]) == pytest.approx(1.9 * NS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("rises", [(0.10 * NS, 0.20 * NS), (0.20 * NS, 0.10 * NS)])
+def test_settling_takes_the_largest(rises):
+    shots = [Shot(t0=1.0 * NS, rise=rises[0]), Shot(t0=5.0 * NS, rise=rises[1])]
+    expected = max(expected_settling(shot) for shot in shots)
+    report = typ_report(shots)
+    assert report.figures["settle_ns"] == pytest.approx(expected / NS, abs=1e-3)
+
+
+def test_burst_stopped_after_the_fall():
+    record = measure.load(CASES / "burst_stop.txt", VDD, 0, False)
+    value, stayed = measure.turn_off_time(record, record.pulses[0])
+    assert stayed
+    assert value == pytest.approx(0.261 * NS, abs=5 * PS)
+
+
+@pytest.mark.parametrize("falls", [(0.03 * NS, 0.08 * NS), (0.08 * NS, 0.03 * NS)])
+def test_turn_off_takes_the_largest(falls):
+    shots = [Shot(t0=1.0 * NS, fall=falls[0]), Shot(t0=5.0 * NS, fall=falls[1])]
+    record = record_of(shots)
+    single = [measure.turn_off_time(record, pulse)[0] for pulse in record.pulses]
+    assert abs(single[0] - single[1]) > 0.05 * NS
+    # The window can only delay the 10% point, and by at most half its width.
+    for value, fall in zip(single, falls):
+        bare = 0.05 * NS + fall * math.log(10)
+        assert bare < value < bare + 62.5 * PS
+    report = measure.measure_typ(record)
+    assert report.figures["off_ns"] == pytest.approx(max(single) / NS, abs=1e-6)
+    assert report.notes == []
+
+
+def test_turn_off_never_reached_is_a_lower_bound():
+    shots = [Shot(t0=1.0 * NS), Shot(t0=5.0 * NS, stop=3 * NS, fall=0)]
+    report = typ_report(shots, stop=9.5 * NS)
+    assert report.figures["off_ns"] == pytest.approx(9.5 - 7.0 - 0.0625, abs=1e-3)
+    assert len(report.notes) == 1 and "lower bound" in report.notes[0]
+
+
+# SUPPLY AND BIAS
+
+def test_energy_of_square_current():
+    shots = typ_shots(idd=12e-3)
+    for shot in shots[:2]:
+        shot.idd = 20e-3  # lead-in pulses must not count
+    record = record_of(shots, lead=2, idle_idd=5e-6)
+    energy = measure.energy_per_period(record, record.measured)
+    assert energy == pytest.approx(VDD * (12e-3 * 2 * NS + 5e-6 * 4 * NS), rel=1e-3)
+
+
+def test_energy_needs_the_last_whole_period():
+    record = record_of(typ_shots(), lead=2, stop=typ_shots()[-1].t0 + 3.9 * NS)
+    with pytest.raises(MeasureError, match="before the last period ends"):
+        measure.energy_per_period(record, record.measured)
+
+
+@pytest.mark.parametrize("taus", [(0.08 * NS, 0.12 * NS), (0.12 * NS, 0.08 * NS)])
+def test_bias_settling(taus):
+    shots = [Shot(t0=1.0 * NS, vbi_tau=taus[0], vb_tau=taus[1]),
+             Shot(t0=5.0 * NS, vbi_tau=taus[1], vb_tau=taus[0])]
+    report = typ_report(shots)
+    # vbi falls from 1.2 V to 0.7 V, vb rises from 0 to 0.5 V, both to within 2%
+    assert report.figures["vbi_settle_ns"] == pytest.approx(
+        max(taus) * math.log(0.5 / 0.014) / NS, abs=1e-3)
+    assert report.figures["vb_settle_ns"] == pytest.approx(
+        max(taus) * math.log(0.5 / 0.010) / NS, abs=1e-3)
+
+
+@pytest.mark.parametrize("vci, vcfi, expected", [
+    ((0.50, 0.55, 0.5503, 0.5501), (0.6, 0.6, 0.6, 0.6008), 0.8),
+    ((0.6, 0.6, 0.6, 0.6008), (0.50, 0.55, 0.5503, 0.5501), 0.8),
+    ((0.50, 0.55, 0.5493, 0.5494), (0.6, 0.6, 0.6002, 0.6), 0.7),
+])
+def test_vc_step_takes_the_largest(vci, vcfi, expected):
+    shots = [Shot(t0=(1.0 + 4 * index) * NS, vci=vci[index], vcfi=vcfi[index])
+             for index in range(4)]
+    report = typ_report(shots, lead=1)
+    assert report.figures["vc_step_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+# POWER-UP
+
+def powerup_shots(gap=30 * NS, after_offset=3.5):
+    symbols = ["00", "10", "00", "11", "00", "00"]
+    offsets = {0: 25.0, 2: 1.0, 4: -1.0, 5: after_offset}
+    shots = cases.sequence(symbols, base_phase=10.0, offsets=offsets)
+    shots[0].rise = 0.2 * NS
+    shots[-1].t0 = shots[-2].t1 + gap
+    return shots
+
+
+@pytest.mark.parametrize("residual", [(-0.8e-3, 0.5e-3), (0.5e-3, -0.8e-3)])
+def test_powerup(residual):
+    shots = powerup_shots()
+    bumps = [(25 * NS, 30 * NS, 40e-6), (45 * NS, 46 * NS, 10e-6)]
+    record = record_of(shots, idle_idd=5e-6, bumps=bumps, offsets=residual)
+    report = measure.measure_powerup(record)
+    assert report.errors == []
+    assert report.figures["first_settle_ns"] == pytest.approx(expected_settling(shots[0]) / NS,
+                                                              abs=0.01)
+    assert report.figures["idle_ua"] == pytest.approx(6.0, abs=0.01)
+    assert report.figures["idle_out_mv"] == pytest.approx(0.8, abs=0.01)
+    assert report.figures["idle_phase_dev_deg"] == pytest.approx(3.5, abs=0.05)
+
+
+def test_powerup_short_idle_fails():
+    report = measure.measure_powerup(record_of(powerup_shots(gap=8 * NS)))
+    assert {line.split(":")[0] for line in report.errors} == {
+        "idle_ua", "idle_out_mv", "idle_phase_dev_deg"}
+    assert "first_settle_ns" in report.figures
+
+
+def test_powerup_needs_an_earlier_pulse_of_the_symbol():
+    shots = powerup_shots()
+    shots[5].symbol = "01"
+    report = measure.measure_powerup(record_of(shots))
+    assert any(line.startswith("idle_phase_dev_deg:") for line in report.errors)
+
+
+def test_powerup_command(tmp_path):
+    path = tmp_path / "powerup.txt"
+    cases.write_waves(path, cases.waves(powerup_shots(after_offset=-2.0), step=2 * PS))
+    result = run("powerup", path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert list(figures) == ["first_settle_ns", "idle_ua", "idle_out_mv", "idle_phase_dev_deg"]
+    assert figures["idle_ua"] == pytest.approx(5.0, abs=0.01)
+    assert figures["idle_phase_dev_deg"] == pytest.approx(-2.0, abs=0.05)
+
+
+# TYPICAL BENCH
+
+TYP_NAMES = ["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "off_ns",
+             "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
+             "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
+             "step_10_deg", "step_11_deg", "step_01_deg"]
+
+
+@pytest.fixture(scope="module")
+def typ_file(tmp_path_factory):
+    symbols = LEAD + cases.de_bruijn()
+    table = {("01", "11"): 2.0, ("10", "11"): -1.0}
+    offsets = pair_offsets(symbols, table)
+    shots = typ_shots(offsets, idd=12e-3, fall=0, stop=0.2 * NS)
+    path = tmp_path_factory.mktemp("typ") / "typ.txt"
+    cases.write_waves(path, cases.waves(shots, step=2 * PS))
+    return path
+
+
+def test_typ_command(typ_file):
+    result = run("typ", typ_file, "--lead", 2)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert list(figures) == TYP_NAMES
+    assert figures["symbols_ok"] == 17
+    assert figures["f_ghz"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(expected_settling(Shot(t0=0.0)) / NS, abs=2e-3)
+    assert figures["prev_dep_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["off_ns"] == pytest.approx(0.261, abs=0.005)
+    assert figures["amp_min_mv"] == pytest.approx(300.0, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(28.824, abs=0.03)
+    assert figures["vbi_settle_ns"] == pytest.approx(0.08 * math.log(0.5 / 0.014), abs=2e-3)
+    assert figures["vc_step_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["phase_00_deg"] == pytest.approx(40.0, abs=0.3)
+    assert figures["step_01_deg"] == pytest.approx(270.0, abs=0.3)
+
+
+def test_typ_command_counts_lead_pulses_only_when_asked(typ_file):
+    figures = figures_of(run("typ", typ_file))
+    assert figures["symbols_ok"] == 19
+
+
+def test_typ_command_missing_column(tmp_path):
+    waves = cases.waves(typ_shots(), step=5 * PS)
+    del waves["vcfi"]
+    path = tmp_path / "typ.txt"
+    cases.write_waves(path, waves)
+    result = run("typ", path, "--lead", 2)
+    assert result.returncode != 0
+    assert "column vcfi is missing" in result.stderr
+    assert result.stdout == ""
+
+
+def test_typ_command_reports_a_figure_it_cannot_compute(tmp_path):
+    path = tmp_path / "short.txt"
+    cases.write_waves(path, cases.waves(typ_shots(), step=5 * PS, stop=typ_shots()[-1].t1 + 1 * NS))
+    result = run("typ", path, "--lead", 2)
+    assert result.returncode != 0
+    assert "error: energy_pj:" in result.stderr
+    assert "energy_pj" not in result.stdout
+
+
+# CIRCULAR STATISTICS
+
+def test_circular_helpers():
+    assert measure.wrap(190.0) == pytest.approx(-170.0)
+    assert measure.wrap(-190.0) == pytest.approx(170.0)
+    assert abs(measure.circular_mean([179.0, -179.0])) == pytest.approx(180.0)
+    assert measure.circular_mean([350.0, 20.0]) == pytest.approx(5.0)
+    assert measure.circular_spread([350.0, 10.0, 5.0]) == pytest.approx(20.0)
+    assert measure.circular_spread([10.0, 5.0, 350.0]) == pytest.approx(20.0)
+    assert measure.circular_spread([0.0, 90.0, 200.0]) == pytest.approx(200.0)
+    assert measure.circular_spread([42.0]) == 0.0
+    with pytest.raises(MeasureError):
+        measure.circular_mean([0.0, 180.0])
