@@ -17,14 +17,16 @@ alterparam tramp = 6n
 reset
 tran 2p 49n 0 5p
 let clk = v(clk)
+let b0 = v(b0)
+let b1 = v(b1)
 let ip = v(ip)
 let in = v(in)
 let qp = v(qp)
 let qn = v(qn)
 let idd = -i(vddm)
-linearize clk ip in qp qn idd
+linearize clk b0 b1 ip in qp qn idd
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt clk ip in qp qn idd
+wrdata powerup.txt clk b0 b1 ip in qp qn idd
 .endc
 .end

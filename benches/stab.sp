@@ -1,6 +1,5 @@
 * stab: output buffer feedback loop, Tian probe
 .param vdd=1.2
-.param vcm=0.575
 
 .include ../design/vk_bufin.sp
 .include ../design/vk_bufout.sp
@@ -15,7 +14,8 @@ Venb enb_source 0 0
 Renb enb_source enb 100
 
 * RING NODE
-Vring ring 0 {vcm}
+* the ring's nodes sit about 30 mV below VDD/2
+Vring ring 0 {vdd/2-0.03}
 Rring ring in 1k
 Cwire_in in 0 4f
 

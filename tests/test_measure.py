@@ -564,6 +564,39 @@ def test_powerup_needs_an_earlier_pulse_of_the_symbol():
     assert any(line.startswith("idle_phase_dev_deg:") for line in report.errors)
 
 
+def test_powerup_after_leaves_out_the_ramp():
+    # From 7 ns on, pulse 2 is the first, so it sets first_settle_ns and leaves the
+    # reference, which keeps only pulse 4 at -1 deg.
+    shots = powerup_shots()
+    shots[2].rise = 0.15 * NS
+    record = Record(cases.waves(shots), VDD, after=7 * NS)
+    report = measure.measure_powerup(record)
+    assert report.errors == []
+    assert report.figures["first_settle_ns"] == pytest.approx(expected_settling(shots[2]) / NS,
+                                                              abs=1e-3)
+    assert report.figures["idle_phase_dev_deg"] == pytest.approx(4.5, abs=0.05)
+
+
+def test_after_keeps_the_symbols_of_dropped_pulses():
+    record = Record(cases.waves(cases.sequence(["00", "11", "10", "01"])), VDD, after=4 * NS)
+    assert [pulse.symbol for pulse in record.pulses] == ["11", "10", "01"]
+    assert record.pulses[0].previous == "00"
+
+
+def test_after_past_every_pulse_fails():
+    record = Record(cases.waves(cases.sequence(["00", "11"])), VDD, after=20 * NS)
+    with pytest.raises(MeasureError, match="no pulse rises after"):
+        record.pulses
+
+
+def test_powerup_without_bits_fails_only_the_phase():
+    waves = cases.waves(powerup_shots())
+    del waves["b1"]
+    report = measure.measure_powerup(Record(waves, VDD))
+    assert list(report.figures) == ["first_settle_ns", "idle_ua", "idle_out_mv"]
+    assert report.errors == ["idle_phase_dev_deg: record: column b1 is missing"]
+
+
 def test_powerup_command(tmp_path):
     path = tmp_path / "powerup.txt"
     cases.write_waves(path, cases.waves(powerup_shots(after_offset=-2.0), step=2 * PS))
@@ -573,6 +606,10 @@ def test_powerup_command(tmp_path):
     assert list(figures) == ["first_settle_ns", "idle_ua", "idle_out_mv", "idle_phase_dev_deg"]
     assert figures["idle_ua"] == pytest.approx(5.0, abs=0.01)
     assert figures["idle_phase_dev_deg"] == pytest.approx(-2.0, abs=0.05)
+
+    figures = figures_of(run("powerup", path, "--after", "7n"))
+    assert figures["idle_phase_dev_deg"] == pytest.approx(-1.0, abs=0.05)
+    assert run("powerup", path, "--after", "7 ns later").returncode != 0
 
 
 # TYPICAL BENCH

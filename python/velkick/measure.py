@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -139,7 +140,7 @@ def symbol_of(bit0, bit1):
 
 
 class Record:
-    def __init__(self, waves, vdd, lead=0, open_last=False, source="record"):
+    def __init__(self, waves, vdd, lead=0, open_last=False, after=None, source="record"):
         if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
             raise MeasureError(f"supply voltage {vdd!r} is not a positive number")
         if lead < 0:
@@ -149,6 +150,7 @@ class Record:
         self.vdd = float(vdd)
         self.lead = lead
         self.open_last = open_last
+        self.after = after
         self.time = self.column("time")
         self.step = float(np.median(np.diff(self.time)))
         self._memo = {}
@@ -248,6 +250,13 @@ class Record:
                 bit1 = self.sample(self.column("b1"), before.t1, "symbol bits") > threshold
                 pulse.symbol = symbol_of(bit0, bit1)
                 pulse.previous = before.symbol
+
+        # Pulses before the start time are dropped only now, so that they still set the
+        # symbols that follow them.
+        if self.after is not None:
+            pulses = [pulse for pulse in pulses if pulse.t0 >= self.after]
+            if not pulses:
+                raise MeasureError(f"{self.source}: no pulse rises after {self.after / NS:.4f} ns")
         return pulses
 
     def next_rise(self, pulse):
@@ -476,7 +485,7 @@ def idle_interval(record):
     if lengths[index] < IDLE_WINDOW:
         raise MeasureError(f"longest interval with clk low is {lengths[index] / NS:.3f} ns, "
                            f"under {IDLE_WINDOW / NS:.0f} ns")
-    return index + 1  # index of the first pulse after it
+    return index + 1  # position of the first pulse after it
 
 
 # BENCHES
@@ -596,16 +605,17 @@ def measure_tune(low, high):
 
 
 def measure_powerup(record):
-    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "idd")
+    record.require("clk", "ip", "in", "qp", "qn", "idd")
     report = Report()
     report.add("first_settle_ns", lambda: settling_time(record, record.pulses[0]) / NS)
 
     try:
-        after = record.pulses[idle_interval(record)]
+        position = idle_interval(record)
     except MeasureError as error:
         for name in ("idle_ua", "idle_out_mv", "idle_phase_dev_deg"):
             report.fail(name, error)
         return report
+    after = record.pulses[position]
     start = after.t0 - IDLE_WINDOW
 
     def idle_output():
@@ -617,8 +627,9 @@ def measure_powerup(record):
         return 1e3 * max(peaks)
 
     def idle_phase():
+        record.require("b0", "b1")
         first = max(1, record.lead)
-        earlier = [pulse for pulse in record.pulses[first:after.index]
+        earlier = [pulse for pulse in record.pulses[first:position]
                    if pulse.symbol == after.symbol]
         if not earlier:
             raise MeasureError(f"no earlier pulse of symbol {after.symbol} after the first "
@@ -635,8 +646,20 @@ def measure_powerup(record):
 
 # COMMAND LINE
 
-def load(path, vdd, lead, open_last):
-    return Record(read_waves(path), vdd, lead=lead, open_last=open_last, source=str(path))
+def load(path, vdd, lead=0, open_last=False, after=None):
+    return Record(read_waves(path), vdd, lead=lead, open_last=open_last, after=after,
+                  source=str(path))
+
+
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def time_value(text):
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+    match = re.fullmatch(rf"({number})([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time (for example 6n or 6e-9)")
+    return float(match.group(1)) * UNITS[match.group(2)]
 
 
 def supply_voltage(text):
@@ -664,6 +687,8 @@ def main(argv=None):
     parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
     parser.add_argument("--open-last", action="store_true",
                         help="drop a last pulse that the record cuts off before clk falls")
+    parser.add_argument("--after", type=time_value,
+                        help="leave out pulses that rise before this time (for example 6n)")
     arguments = parser.parse_args(argv)
 
     expected = 2 if arguments.bench == "tune" else 1
@@ -673,7 +698,7 @@ def main(argv=None):
 
     try:
         vdd = supply_voltage(arguments.vdd)
-        records = [load(path, vdd, arguments.lead, arguments.open_last)
+        records = [load(path, vdd, arguments.lead, arguments.open_last, arguments.after)
                    for path in arguments.files]
         if arguments.bench == "typ":
             report = measure_typ(records[0])

@@ -38,7 +38,9 @@ the end of the record is an error unless the bench passes `--open-last`, which d
 The symbol of a pulse is read from `b0` and `b1` at the previous pulse's t1, which is the one-period
 latency of the symbol register. The first pulse of a record always carries the reset symbol 00. The
 first `--lead` pulses are lead-ins. They are left out of every figure, but they still set the symbol
-and the preceding symbol of the first measured pulse.
+and the preceding symbol of the first measured pulse. A bench whose record starts with a supply ramp
+passes `--after` with a time (for example `6n`). Pulses that rise before it are then dropped as if
+the record began there, after they have set the symbols that follow them.
 
 | symbol (b0 b1) | ideal step from 00 |
 |---|---|
@@ -99,13 +101,15 @@ at its t0 plus the mean clock period of the record, and the record must reach th
 
 ## Power-up figures
 
-- first_settle_ns is the settling time of the first pulse of the record.
+- first_settle_ns is the settling time of the first pulse of the record, or the first after the
+  `--after` time.
 - The idle interval is the longest stretch between a t1 and the next t0. It must be at least 10 ns.
 - idle_ua is the mean idd over the last 10 ns of that interval, which ends at the next t0.
 - idle_out_mv is the largest of |vI| and |vQ| over the same 10 ns.
 - idle_phase_dev_deg is the phase of the pulse after the interval, less the circular mean phase of
-  the earlier pulses of the same symbol, wrapped. The first pulse of the record and any lead-ins are
-  left out of that mean, and at least one such pulse must exist.
+  the earlier pulses of the same symbol, wrapped. The first pulse and any lead-ins are left out of
+  that mean, and at least one such pulse must exist. This is the only power-up figure that needs
+  `b0` and `b1`.
 
 Note that the idle window ends at the clock's 50% crossing, so it holds the first half of the rising
 edge. Any supply current that the edge draws before t0 is therefore counted in idle_ua.
@@ -118,10 +122,11 @@ Run from the project root with `PYTHONPATH=python`:
 python3 -m velkick.measure typ FILE [--vdd V] [--lead N]
 python3 -m velkick.measure mc FILE [--vdd V] [--lead N]
 python3 -m velkick.measure tune FILE_LO FILE_HI [--vdd V]
-python3 -m velkick.measure powerup FILE [--vdd V] [--lead N]
+python3 -m velkick.measure powerup FILE [--vdd V] [--lead N] [--after T]
 ```
 
-The supply voltage comes from `--vdd`, or else from `SIGNOFF_VDD`, and is an error if neither is
+Every bench also accepts `--open-last` and `--after`. The supply voltage comes from `--vdd`, or
+else from `SIGNOFF_VDD`, and is an error if neither is
 set. Each figure is printed on stdout as `name = value`, and `note:` lines are the only other output
 there. A figure that cannot be computed is named on stderr with its cause, and the exit status is
 then non-zero. Figures that could be computed are still printed, for diagnosis.
