@@ -34,7 +34,8 @@ XLP load_out out vload vload sg13_lv_pmos w=16u l=0.13u
 .control
 save v(mid) v(fb) v(out) i(vprobe)
 
-* voltage injection, then current injection into FB
+* TIAN PROBE
+* The voltage run goes first, so its vectors sit in plot ac1. The current run injects into FB.
 ac dec 50 1meg 500g
 let tv = -v(fb)/v(mid)
 alter vprobe acmag = 0
@@ -42,8 +43,10 @@ alter iprobe acmag = 1
 ac dec 50 1meg 500g
 let ix = -i(vprobe)
 let ti = (1 - ix)/ix
+* Tian's combination of the voltage and current return ratios
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 
+* UNITY CROSSING
 let gain = mag(loop)
 let phase = cph(loop)*180/pi
 let freq = real(frequency)
@@ -62,7 +65,8 @@ while k < points
   let k = k + 1
 end
 
-* a loop that is positive feedback at low frequency, or never reaches unity gain, prints no margin
+* A loop that is positive feedback at low frequency, or never falls through unity gain, prints no
+* margin, so the row fails instead of reading a made-up value.
 if real(loop[0]) le 0
   let found = 0
 end
