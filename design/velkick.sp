@@ -4,9 +4,10 @@
 .include vk_core.sp
 .include vk_buf.sp
 
+* ngspice folds case, so the register outputs are named bit0 and bit1, apart from the pins B0 and B1
 .subckt velkick VDD VSS CLK B0 B1 RST_N VC VCF VDT IP IN QP QN
-XSTART VDD VSS CLK VDT b0 b0b b1 b1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN vk_startup
-XREG VDD VSS CLKOFF B0 B1 RST_N b0 b0b b1 b1b vk_symreg
+XSTART VDD VSS CLK VDT bit0 bit0b bit1 bit1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN vk_startup
+XREG VDD VSS CLKOFF B0 B1 RST_N bit0 bit0b bit1 bit1b vk_symreg
 XCORE VDD VSS VC VCF CLKS CLKSB CKIP CKIN CKQP CKQN IP_R IN_R QP_R QN_R vk_core
 
 * OUTPUT BUFFERS
