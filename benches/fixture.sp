@@ -1,6 +1,6 @@
 * fixture: the macro with its bench sources and loads
 .include ../design/velkick.sp
-.param vdd=1.2 vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n
+.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n
 .option method=gear reltol=1e-4
 
 * SUPPLIES

@@ -1,5 +1,4 @@
 * stab: output buffer feedback loop, Tian probe
-.param vdd=1.2
 
 .include ../design/vk_bufin.sp
 .include ../design/vk_bufout.sp
