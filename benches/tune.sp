@@ -17,7 +17,7 @@ let clk = v(clk)
 let ip = v(ip)
 let in = v(in)
 linearize clk ip in
-wrdata tune_lo.txt clk ip in
+wrdata tune_lo.txt clk ip in qp qn
 
 alterparam vcset = 1.1
 reset
@@ -26,6 +26,6 @@ let clk = v(clk)
 let ip = v(ip)
 let in = v(in)
 linearize clk ip in
-wrdata tune_hi.txt clk ip in
+wrdata tune_hi.txt clk ip in qp qn
 .endc
 .end

@@ -98,7 +98,7 @@ def test_case_files_are_small():
 
 def test_read_waves_names_and_rows():
     waves = measure.read_waves(CASES / "f2g8_2ns.txt")
-    assert list(waves) == ["time", "clk", "ip", "in"]
+    assert list(waves) == ["time", "clk", "ip", "in", "qp", "qn"]
     assert waves["time"][0] == 0.0
     assert waves["time"][1] == pytest.approx(5 * PS)
     assert len(waves["time"]) == 501
@@ -262,11 +262,75 @@ def test_frequency_on_irregular_time():
     time = np.sort(generator.uniform(waves["time"][0], waves["time"][-1], 4000))
     time = np.unique(np.concatenate(([waves["time"][0]], time, [waves["time"][-1]])))
     shot = cases.tune_shot(2.8e9, 8 * NS, 90.0)
-    vi, _ = cases.carrier(time, shot)
+    vi, vq = cases.carrier(time, shot)
     irregular = {"time": time, "clk": np.interp(time, waves["time"], waves["clk"]),
-                 "ip": 0.6 + vi / 2, "in": 0.6 - vi / 2}
+                 "ip": 0.6 + vi / 2, "in": 0.6 - vi / 2, "qp": 0.6 + vq / 2, "qn": 0.6 - vq / 2}
     record = Record(irregular, VDD)
     assert measure.carrier_frequency(record, record.pulses[0]) == pytest.approx(2.8e9, abs=1e6)
+
+
+def window_crossings(record, pulse):
+    zeros = measure.crossings(record.time, record.vi, 0.0, True)
+    return zeros[(zeros >= pulse.t0 + 1.0 * NS) & (zeros <= pulse.t1 - 0.1 * NS)]
+
+
+def test_ringing_gives_no_frequency():
+    record = measure.load(CASES / "ring2g8_8ns.txt", VDD)
+    pulse = record.pulses[0]
+    assert window_crossings(record, pulse).size == 11
+    with pytest.raises(MeasureError, match=r"pulse 0 \(t0 = 0.2000 ns\): 0 of 11 rising zero"):
+        measure.carrier_frequency(record, pulse)
+
+
+def test_tune_ringing_fails():
+    result = run("tune", CASES / "ring2g8_8ns.txt", CASES / "f4g6_8ns.txt")
+    assert result.returncode != 0
+    assert "error: f_lo_ghz: pulse 0 (t0 = 0.2000 ns): 0 of 11" in result.stderr
+    assert figures_of(result) == {"f_hi_ghz": pytest.approx(4.600, abs=1e-3)}
+
+
+def add_to_vi(waves, values):
+    waves["ip"] = waves["ip"] + values / 2
+    waves["in"] = waves["in"] - values / 2
+
+
+def test_frequency_leaves_out_the_dead_carrier():
+    # The carrier stops 4 ns after t0 and leaves a 0.5 mV tone at 1 GHz, whose crossings
+    # would pull the mean period towards 1 ns.
+    shot = cases.tune_shot(2.8e9, 8 * NS, 90.0)
+    shot.stop, shot.fall = 4 * NS - shot.width, 0.1 * NS
+    waves = cases.waves([shot], stop=8.5 * NS, step=5 * PS)
+    add_to_vi(waves, 0.5e-3 * np.cos(2 * np.pi * 1e9 * waves["time"]))
+    record = Record(waves, VDD)
+    pulse = record.pulses[0]
+    zeros = window_crossings(record, pulse)
+    assert (zeros.size - 1) / (zeros[-1] - zeros[0]) < 2.0e9
+    assert measure.carrier_frequency(record, pulse) == pytest.approx(2.8e9, abs=1e6)
+
+
+def test_frequency_across_a_dip():
+    # Crossings in the dip are left out, and the gap they leave must not count as periods.
+    shot = cases.tune_shot(2.8e9, 8 * NS, 90.0)
+    waves = cases.waves([shot], stop=8.5 * NS, step=5 * PS)
+    dip = (waves["time"] > shot.t0 + 3 * NS) & (waves["time"] < shot.t0 + 4 * NS)
+    for name in ("ip", "in", "qp", "qn"):
+        waves[name][dip] = 0.6 + 0.3 * (waves[name][dip] - 0.6)
+    record = Record(waves, VDD)
+    pulse = record.pulses[0]
+    assert measure.envelope_at(record, [shot.t0 + 3.5 * NS], 2.8e9, "dip")[0] < 0.15
+    assert measure.carrier_frequency(record, pulse) == pytest.approx(2.8e9, abs=1e6)
+
+
+@pytest.mark.parametrize("missing", ["qp", "qn"])
+def test_tune_needs_q(tmp_path, missing):
+    waves = measure.read_waves(CASES / "f2g8_8ns.txt")
+    del waves[missing]
+    path = tmp_path / "tune.txt"
+    cases.write_waves(path, waves)
+    result = run("tune", path, CASES / "f4g6_8ns.txt")
+    assert result.returncode != 0
+    assert f"error: f_lo_ghz: {path}: column {missing} is missing" in result.stderr
+    assert "f_lo_ghz" not in result.stdout
 
 
 # PHASE
@@ -295,6 +359,30 @@ def test_phase_follows_the_sign_of_vi():
     waves["ip"], waves["in"] = waves["in"], waves["ip"]
     record = Record(waves, VDD)
     assert measure.phase(record, record.pulses[0]) == pytest.approx(-143.0, abs=0.05)
+
+
+def test_quadrature_of_synthetic_waves():
+    report = typ_report(cases.sequence(["00", "10", "11", "01"], base_phase=40.0))
+    assert report.figures["quad_deg"] == pytest.approx(-90.0, abs=0.1)
+    assert report.figures["quad_err_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_quadrature_with_q_swapped():
+    waves = cases.waves(cases.sequence(["00", "10", "11", "01"], base_phase=40.0))
+    waves["qp"], waves["qn"] = waves["qn"], waves["qp"]
+    report = measure.measure_typ(Record(waves, VDD))
+    assert report.figures["quad_deg"] == pytest.approx(90.0, abs=0.1)
+    assert report.figures["quad_err_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offsets, mean", [((5.0, -3.0), -89.0), ((-3.0, 5.0), -89.0),
+                                           ((-5.0, 3.0), -91.0)])
+def test_quadrature_error_takes_the_largest(offsets, mean):
+    shots = [Shot(t0=1.0 * NS, phase=30.0, q_phase=offsets[0]),
+             Shot(t0=5.0 * NS, phase=-70.0, q_phase=offsets[1])]
+    report = typ_report(shots)
+    assert report.figures["quad_deg"] == pytest.approx(mean, abs=0.1)
+    assert report.figures["quad_err_deg"] == pytest.approx(5.0, abs=0.1)
 
 
 def mc_record(offsets, base_phase=40.0, lead=LEAD):
@@ -550,6 +638,52 @@ def test_powerup(residual):
     assert report.figures["idle_phase_dev_deg"] == pytest.approx(3.5, abs=0.05)
 
 
+def start_of_edge(shot):
+    return shot.t0 - 0.4 * cases.CLOCK_RAMP  # 10% of vdd
+
+
+def test_idle_current_leaves_out_the_next_edge():
+    shots = powerup_shots()
+    spike = (shots[-1].t0 - 30 * PS, shots[-1].t0, -2e-3)
+    record = record_of(shots, idle_idd=5e-6, bumps=[spike])
+    assert record.integral("idd", shots[-1].t0 - 10 * NS, shots[-1].t0, "") == pytest.approx(
+        -1e-6 * 10 * NS, rel=0.01)
+    report = measure.measure_powerup(record)
+    assert report.figures["idle_ua"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("centre", [-0.2 * NS, -10.2 * NS])
+def test_idle_window_ends_0p2ns_before_the_edge(centre):
+    # A 1 mA bump 0.2 ns long, centred on one end of the window, adds half its charge to
+    # within one 1 ps sample.
+    shots = powerup_shots()
+    middle = start_of_edge(shots[-1]) + centre
+    record = record_of(shots, idle_idd=5e-6, bumps=[(middle - 0.1 * NS, middle + 0.1 * NS, 1e-3)])
+    assert measure.measure_powerup(record).figures["idle_ua"] == pytest.approx(15.0, abs=0.1)
+
+
+@pytest.mark.parametrize("begin, end, expected", [(-0.15, 0.0, 0.8), (-0.3, -0.25, 5.8)])
+def test_idle_output_window(begin, end, expected):
+    shots = powerup_shots()
+    waves = cases.waves(shots, offsets=(0.8e-3, 0.5e-3))
+    edge = start_of_edge(shots[-1])
+    inside = (waves["time"] > edge + begin * NS) & (waves["time"] < edge + end * NS)
+    waves["ip"][inside] += 2.5e-3
+    waves["in"][inside] -= 2.5e-3
+    report = measure.measure_powerup(Record(waves, VDD))
+    assert report.figures["idle_out_mv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_negative_idle_current_fails(tmp_path):
+    path = tmp_path / "powerup.txt"
+    cases.write_waves(path, cases.waves(powerup_shots(), idle_idd=-0.2e-6, step=5 * PS))
+    result = run("powerup", path)
+    assert result.returncode != 0
+    assert re.search(r"error: idle_ua: mean idd from \S+ to \S+ ns is -0\.2 uA, negative",
+                     result.stderr)
+    assert list(figures_of(result)) == ["first_settle_ns", "idle_out_mv", "idle_phase_dev_deg"]
+
+
 def test_powerup_short_idle_fails():
     report = measure.measure_powerup(record_of(powerup_shots(gap=8 * NS)))
     assert {line.split(":")[0] for line in report.errors} == {
@@ -614,8 +748,8 @@ def test_powerup_command(tmp_path):
 
 # TYPICAL BENCH
 
-TYP_NAMES = ["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "off_ns",
-             "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
+TYP_NAMES = ["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
+             "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
              "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
              "step_10_deg", "step_11_deg", "step_01_deg"]
 
@@ -640,6 +774,8 @@ def test_typ_command(typ_file):
     assert figures["f_ghz"] == pytest.approx(4.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(expected_settling(Shot(t0=0.0)) / NS, abs=2e-3)
     assert figures["prev_dep_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["quad_deg"] == pytest.approx(-90.0, abs=0.1)
+    assert figures["quad_err_deg"] == pytest.approx(0.0, abs=0.1)
     assert figures["off_ns"] == pytest.approx(0.261, abs=0.005)
     assert figures["amp_min_mv"] == pytest.approx(300.0, rel=0.01)
     assert figures["energy_pj"] == pytest.approx(28.824, abs=0.03)

@@ -12,6 +12,7 @@ SYMBOLS = ("00", "10", "11", "01")
 IDEAL_STEP = {"00": 0.0, "10": 90.0, "11": 180.0, "01": 270.0}
 
 FREQUENCY_WINDOW = (1.0 * NS, 0.1 * NS)  # after t0, before t1
+LIVE_FRACTION = 0.5  # of the pulse's largest envelope, for a crossing to count
 SETTLED_WINDOW = (1.4 * NS, 0.1 * NS)
 PHASE_CENTRE = 1.5 * NS
 PHASE_POINTS = 512
@@ -19,7 +20,10 @@ SETTLE_BAND = 0.10
 OFF_FRACTION = 0.10
 DECODE_LIMIT = 45.0
 BIAS_BAND = 0.02
+QUADRATURE = -90.0  # vQ lags vI
 IDLE_WINDOW = 10 * NS
+IDLE_GUARD = 0.2 * NS  # before the clock starts to rise
+EDGE_START = 0.10  # of vdd
 
 
 class MeasureError(Exception):
@@ -288,16 +292,39 @@ def _carrier_frequency(record, pulse):
         raise MeasureError(
             f"{pulse.label()}: {zeros.size} rising zero crossings of vI between "
             f"{start / NS:.4f} and {stop / NS:.4f} ns, need 3")
-    return (zeros.size - 1) / (zeros[-1] - zeros[0])
+
+    # The envelope that gates the crossings is built with a provisional frequency from all of
+    # them, because its window needs one. A ringing that dies out then gives no frequency.
+    provisional = (zeros.size - 1) / (zeros[-1] - zeros[0])
+    what = f"envelope of {pulse.label()}"
+    peak = float(envelope_at(record, record.grid(pulse.t0, pulse.t1), provisional, what).max())
+    live = envelope_at(record, zeros, provisional, what) >= LIVE_FRACTION * peak
+    if np.count_nonzero(live) < 3:
+        raise MeasureError(
+            f"{pulse.label()}: {np.count_nonzero(live)} of {zeros.size} rising zero crossings of vI "
+            f"between {start / NS:.4f} and {stop / NS:.4f} ns have the envelope at "
+            f"{LIVE_FRACTION:.0%} or more of its peak of {1e3 * peak:.4g} mV, need 3")
+
+    # Periods only between neighbouring live crossings, so that one left out does not
+    # lengthen the mean.
+    paired = live[:-1] & live[1:]
+    if not paired.any():
+        raise MeasureError(f"{pulse.label()}: no two neighbouring live zero crossings of vI "
+                           f"between {start / NS:.4f} and {stop / NS:.4f} ns")
+    return 1.0 / float(np.mean(np.diff(zeros)[paired]))
 
 
 # ENVELOPE
 
 def envelope(record, pulse, times):
-    frequency = carrier_frequency(record, pulse)
+    return envelope_at(record, times, carrier_frequency(record, pulse),
+                       f"envelope of {pulse.label()}")
+
+
+def envelope_at(record, times, frequency, what):
     half = 0.25 / frequency  # half of the half-period window
     times = np.asarray(times, dtype=float)
-    record.check_span(times.min() - half, times.max() + half, f"envelope of {pulse.label()}")
+    record.check_span(times.min() - half, times.max() + half, what)
     total = record.cumulative("power", lambda: record.vi ** 2 + record.vq ** 2)
     energy = np.interp(times + half, record.time, total) - np.interp(times - half, record.time, total)
     return np.sqrt(np.maximum(energy / (2 * half), 0.0))
@@ -369,16 +396,18 @@ def turn_off_time(record, pulse):
 
 # PHASE AND AMPLITUDE
 
-def phase(record, pulse):
-    return record.memo(("phase", pulse.index), lambda: _phase(record, pulse))
+def phase(record, pulse, signal="vi"):
+    return record.memo(("phase", signal, pulse.index), lambda: _phase(record, pulse, signal))
 
 
-def _phase(record, pulse):
+def _phase(record, pulse, signal):
+    # The frequency is that of vI for either signal.
     frequency = carrier_frequency(record, pulse)
     period = 1.0 / frequency
     start = pulse.t0 + PHASE_CENTRE - period / 2
     times = start + period * np.arange(PHASE_POINTS) / PHASE_POINTS
-    values = record.sample(record.vi, np.append(times, start + period), f"phase of {pulse.label()}")
+    values = record.sample(getattr(record, signal), np.append(times, start + period),
+                           f"{signal} phase of {pulse.label()}")
     rotated = np.sum(values[:-1] * np.exp(-2j * np.pi * frequency * (times - pulse.t0)))
     return float(np.degrees(np.angle(rotated)))
 
@@ -434,6 +463,14 @@ def phase_summary(record, pulses):
     return PhaseSummary(means, errors, worst, decoded)
 
 
+def quadrature_offsets(record, pulses):
+    return [wrap(phase(record, pulse, "vq") - phase(record, pulse)) for pulse in pulses]
+
+
+def quadrature_error(record, pulses):
+    return max(abs(wrap(offset - QUADRATURE)) for offset in quadrature_offsets(record, pulses))
+
+
 def preceding_symbol_spread(record, pulses):
     worst = 0.0
     for symbol in SYMBOLS:
@@ -476,16 +513,28 @@ def largest_step(record, pulses, names):
                for name in names)
 
 
-def idle_interval(record):
+def idle_window(record):
     pulses = record.pulses
     if len(pulses) < 2:
         raise MeasureError(f"{record.source}: {len(pulses)} pulse, no interval between pulses")
     lengths = [after.t0 - before.t1 for before, after in zip(pulses[:-1], pulses[1:])]
     index = int(np.argmax(lengths))
-    if lengths[index] < IDLE_WINDOW:
+    before, after = pulses[index], pulses[index + 1]
+
+    # The window ends ahead of the 10% point of the next edge, because the edge already moves
+    # charge through VDD before t0.
+    level = EDGE_START * record.vdd
+    starts = crossings(record.time, record.column("clk"), level, True)
+    starts = starts[(starts > before.t1) & (starts <= after.t0)]
+    if starts.size == 0:
+        raise MeasureError(f"clk does not rise through {level:.4g} V before {after.label()}")
+    stop = float(starts[-1]) - IDLE_GUARD
+    start = stop - IDLE_WINDOW
+    if start < before.t1:
         raise MeasureError(f"longest interval with clk low is {lengths[index] / NS:.3f} ns, "
-                           f"under {IDLE_WINDOW / NS:.0f} ns")
-    return index + 1  # position of the first pulse after it
+                           f"too short for {IDLE_WINDOW / NS:.0f} ns ending "
+                           f"{IDLE_GUARD / NS:.1f} ns before the next edge starts")
+    return index + 1, start, stop  # position of the first pulse after it
 
 
 # BENCHES
@@ -563,6 +612,8 @@ def measure_typ(record):
                          for values, name in ((record.vi, "vI"), (record.vq, "vQ")))
 
     phase_figures(report, record, pulses)
+    report.add("quad_deg", lambda: circular_mean(quadrature_offsets(record, pulses)))
+    report.add("quad_err_deg", lambda: quadrature_error(record, pulses))
     report.add("f_ghz", lambda: mean_frequency(record, pulses))
     report.add("settle_ns", lambda: max(settling_time(record, pulse) for pulse in pulses) / NS)
     report.add("prev_dep_deg", lambda: preceding_symbol_spread(record, pulses))
@@ -575,14 +626,15 @@ def measure_typ(record):
                                          for pulse in pulses) / NS)
     report.add("vc_step_mv", lambda: 1e3 * largest_step(record, pulses, ("vci", "vcfi")))
 
-    report.order(["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "off_ns",
-                  "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv"]
+    report.order(["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
+                  "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "vbi_settle_ns",
+                  "vb_settle_ns", "vc_step_mv"]
                  + PHASE_NAMES)
     return report
 
 
 def measure_mc(record):
-    record.require("clk", "b0", "b1", "ip", "in")
+    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn")
     pulses = record.measured
     report = Report()
     phase_figures(report, record, pulses)
@@ -595,7 +647,7 @@ def measure_tune(low, high):
     report = Report()
     for name, record in (("f_lo_ghz", low), ("f_hi_ghz", high)):
         def single(record=record):
-            record.require("clk", "ip", "in")
+            record.require("clk", "ip", "in", "qp", "qn")
             pulses = record.measured
             if len(pulses) != 1:
                 raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
@@ -610,19 +662,25 @@ def measure_powerup(record):
     report.add("first_settle_ns", lambda: settling_time(record, record.pulses[0]) / NS)
 
     try:
-        position = idle_interval(record)
+        position, start, stop = idle_window(record)
     except MeasureError as error:
         for name in ("idle_ua", "idle_out_mv", "idle_phase_dev_deg"):
             report.fail(name, error)
         return report
     after = record.pulses[position]
-    start = after.t0 - IDLE_WINDOW
+
+    def idle_current():
+        current = 1e6 * record.integral("idd", start, stop, "idle current") / IDLE_WINDOW
+        if current < 0:
+            raise MeasureError(f"mean idd from {start / NS:.4f} to {stop / NS:.4f} ns is "
+                               f"{current:.4g} uA, negative")
+        return current
 
     def idle_output():
-        record.check_span(start, after.t0, "idle output")
-        inside = (record.time >= start) & (record.time <= after.t0)
+        record.check_span(start, stop, "idle output")
+        inside = (record.time >= start) & (record.time <= stop)
         peaks = [np.max(np.abs(np.append(values[inside],
-                                          np.interp([start, after.t0], record.time, values))))
+                                          np.interp([start, stop], record.time, values))))
                  for values in (record.vi, record.vq)]
         return 1e3 * max(peaks)
 
@@ -637,8 +695,7 @@ def measure_powerup(record):
         return wrap(phase(record, after) - circular_mean([phase(record, pulse)
                                                           for pulse in earlier]))
 
-    report.add("idle_ua",
-               lambda: 1e6 * record.integral("idd", start, after.t0, "idle current") / IDLE_WINDOW)
+    report.add("idle_ua", idle_current)
     report.add("idle_out_mv", idle_output)
     report.add("idle_phase_dev_deg", idle_phase)
     return report

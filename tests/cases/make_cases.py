@@ -21,6 +21,7 @@ class Shot:
     frequency: float = 4e9
     amplitude: float = 0.3
     q_amplitude: float = None
+    q_phase: float = 0.0  # vQ = A sin(2 pi f (t - t0) + phase + q_phase), degrees
     delay: float = 0.2 * NS  # carrier starts growing
     rise: float = 0.1 * NS  # 0 for an abrupt start
     stop: float = 0.05 * NS  # after t1
@@ -105,7 +106,8 @@ def carrier(time, shot):
         decay = (time < shot.t1 + shot.stop).astype(float)
     envelope = grow * decay
     q_amplitude = shot.amplitude if shot.q_amplitude is None else shot.q_amplitude
-    return shot.amplitude * envelope * np.cos(theta), q_amplitude * envelope * np.sin(theta)
+    return (shot.amplitude * envelope * np.cos(theta),
+            q_amplitude * envelope * np.sin(theta + np.radians(shot.q_phase)))
 
 
 def bias(time, shots, off, on, tau_name, recovery=0.05 * NS):
@@ -188,8 +190,7 @@ def tune_shot(frequency, width, phase):
 
 
 def cases():
-    cut = ("clk", "ip", "in")
-    full = ("clk", "ip", "in", "qp", "qn")
+    saved = ("clk", "ip", "in", "qp", "qn")
 
     # 2.8 GHz in a 2 ns pulse: phase 90 puts the first rising crossing 1.25 ns after t0,
     # so only two fall in the window
@@ -197,16 +198,26 @@ def cases():
     long_low = tune_shot(2.8e9, 8 * NS, 90.0)
     long_high = tune_shot(4.6e9, 8 * NS, -30.0)
 
+    # A ringing kicked at the edge that never builds up. Its envelope is under half its peak
+    # from 0.9 ns after t0, but vI keeps crossing zero until the ringing drops under the
+    # 0.4 mV offset, near 4.8 ns after t0.
+    ringing = tune_shot(2.8e9, 8 * NS, 90.0)
+    ringing.rise = 0.05 * NS
+    ringing.stop = ringing.delay - ringing.width
+    ringing.fall = 0.7 * NS
+
     sine = Shot(t0=0.2 * NS, amplitude=0.3, phase=20.0, delay=-1 * NS, rise=0, stop=1 * NS,
                 fall=0)
     burst = Shot(t0=0.2 * NS, amplitude=0.3, delay=0.2 * NS, rise=0.1 * NS, stop=0.2 * NS,
                  fall=0)
     return {
-        "f2g8_2ns.txt": waves([short], stop=2.5 * NS, step=5 * PS, columns=cut),
-        "f2g8_8ns.txt": waves([long_low], stop=8.5 * NS, step=10 * PS, columns=cut),
-        "f4g6_8ns.txt": waves([long_high], stop=8.5 * NS, step=10 * PS, columns=cut),
-        "sine300.txt": waves([sine], stop=2.4 * NS, step=2 * PS, columns=full),
-        "burst_stop.txt": waves([burst], stop=2.65 * NS, step=2 * PS, columns=full),
+        "f2g8_2ns.txt": waves([short], stop=2.5 * NS, step=5 * PS, columns=saved),
+        "f2g8_8ns.txt": waves([long_low], stop=8.5 * NS, step=10 * PS, columns=saved),
+        "f4g6_8ns.txt": waves([long_high], stop=8.5 * NS, step=10 * PS, columns=saved),
+        "ring2g8_8ns.txt": waves([ringing], stop=8.5 * NS, step=10 * PS, offsets=(0.4e-3, 0.0),
+                                 columns=saved),
+        "sine300.txt": waves([sine], stop=2.4 * NS, step=2 * PS, columns=saved),
+        "burst_stop.txt": waves([burst], stop=2.65 * NS, step=2 * PS, columns=saved),
     }
 
 

@@ -51,9 +51,13 @@ the record began there, after they have set the symbols that follow them.
 
 ## Figures per pulse
 
-- Carrier frequency is the mean period of the rising zero crossings of vI = ip - in between
-  t0 + 1.0 ns and t1 - 0.1 ns. Fewer than three crossings is an error, so a 2 ns pulse below about
-  3.3 GHz fails and the tuning benches hold CLK high for 8 ns.
+- Carrier frequency comes from the rising zero crossings of vI = ip - in between t0 + 1.0 ns and
+  t1 - 0.1 ns. A crossing counts only where the envelope (below) is at least half of that pulse's
+  largest envelope between t0 and t1; the envelope needs a frequency for its window, so a provisional
+  one from all the crossings in the window is used for it. The frequency is one over the mean of the
+  periods between neighbouring counted crossings, so a crossing left out does not lengthen a period.
+  Fewer than three counted crossings is an error: a ringing that dies inside the window gives no
+  frequency, and a 2 ns pulse below about 3.3 GHz fails, so the tuning benches hold CLK high for 8 ns.
 - The envelope e is the square root of vI^2 + vQ^2 averaged over half a carrier period centred on
   each instant, with that pulse's own frequency. The average comes from a running integral, so it is
   exact for any time step.
@@ -67,7 +71,7 @@ the record began there, after they have set the symbols that follow them.
   line says so.
 - Phase is the angle of the sum of vI exp(-j 2 pi f (t - t0)) over one carrier period centred on
   t0 + 1.5 ns, taken on 512 points resampled across that period. A cosine A cos(2 pi f (t - t0) + phi)
-  reads phi.
+  reads phi. The phase of vQ = qp - qn is taken the same way, with the frequency of vI.
 - Amplitude is half the peak-to-peak value of vI, and separately of vQ, in each whole carrier period
   from t0 + 1.4 ns onwards that ends by t1 - 0.1 ns, averaged over those periods. At 4 GHz the window
   holds two periods.
@@ -84,6 +88,8 @@ of a set of angles is the smallest arc that holds all of them.
 | settle_ns | largest settling time |
 | phase_err_deg | largest magnitude, over 10, 11 and 01, of the mean phase less the mean 00 phase less the ideal step |
 | prev_dep_deg | largest over the four symbols of the spread of their pulse phases |
+| quad_deg | circular mean over the measured pulses of the phase of vQ less the phase of vI; -90 when vQ lags vI |
+| quad_err_deg | largest magnitude over the measured pulses of that difference, wrapped, plus 90 deg |
 | off_ns | largest turn-off time |
 | amp_min_mv | smallest amplitude over vI, vQ and every measured pulse |
 | energy_pj | integral of vdd times idd over the clock periods of the measured pulses, per period |
@@ -104,15 +110,16 @@ at its t0 plus the mean clock period of the record, and the record must reach th
 - first_settle_ns is the settling time of the first pulse of the record, or the first after the
   `--after` time.
 - The idle interval is the longest stretch between a t1 and the next t0. It must be at least 10 ns.
-- idle_ua is the mean idd over the last 10 ns of that interval, which ends at the next t0.
-- idle_out_mv is the largest of |vI| and |vQ| over the same 10 ns.
+- The idle window is 10 ns long and ends 0.2 ns before the last rising crossing of `clk` through 10%
+  of the supply before the next t0, so that no charge that the edge moves is in it. It must fit
+  inside the interval.
+- idle_ua is the mean idd over that window. A negative mean is an error.
+- idle_out_mv is the largest of |vI| and |vQ| over the same window.
 - idle_phase_dev_deg is the phase of the pulse after the interval, less the circular mean phase of
   the earlier pulses of the same symbol, wrapped. The first pulse and any lead-ins are left out of
   that mean, and at least one such pulse must exist. This is the only power-up figure that needs
   `b0` and `b1`.
 
-Note that the idle window ends at the clock's 50% crossing, so it holds the first half of the rising
-edge. Any supply current that the edge draws before t0 is therefore counted in idle_ua.
 
 ## Command line
 
@@ -133,7 +140,7 @@ then non-zero. Figures that could be computed are still printed, for diagnosis.
 
 | bench | figures |
 |---|---|
-| typ | symbols_ok, f_ghz, settle_ns, phase_err_deg, prev_dep_deg, off_ns, amp_min_mv, energy_pj, vbi_settle_ns, vb_settle_ns, vc_step_mv, phase and step of each symbol |
+| typ | symbols_ok, f_ghz, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, vbi_settle_ns, vb_settle_ns, vc_step_mv, phase and step of each symbol |
 | mc | phase_err_deg, phase and step of each symbol, symbols_ok, f_ghz |
 | tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file |
 | powerup | first_settle_ns, idle_ua, idle_out_mv, idle_phase_dev_deg |
