@@ -16,7 +16,9 @@ tran 2p 9.5n 0 5p
 let clk = v(clk)
 let ip = v(ip)
 let in = v(in)
-linearize clk ip in
+let qp = v(qp)
+let qn = v(qn)
+linearize clk ip in qp qn
 wrdata tune_lo.txt clk ip in qp qn
 
 alterparam vcset = 1.1
@@ -25,7 +27,9 @@ tran 2p 9.5n 0 5p
 let clk = v(clk)
 let ip = v(ip)
 let in = v(in)
-linearize clk ip in
+let qp = v(qp)
+let qn = v(qn)
+linearize clk ip in qp qn
 wrdata tune_hi.txt clk ip in qp qn
 .endc
 .end

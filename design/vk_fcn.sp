@@ -3,22 +3,31 @@
 
 * TUNE DEVICES
 * fine device in parallel at a fifteenth of the coarse width; long L for a gentle tuning slope
-XMC TUNE VC VSS VSS sg13_lv_nmos w=2.4u l=0.26u ng=2
-XMF TUNE VCF VSS VSS sg13_lv_nmos w=0.16u l=0.26u ng=1
-* floor current, about 10 kohm, keeps the ring running at VC = 0.1 V
-XRFLOOR TUNE VSS VSS rppd w=0.5u l=20u b=0
+XMC TUNE VC VSS VSS sg13_lv_nmos w=19.2u l=0.26u ng=16
+XMF TUNE VCF VSS VSS sg13_lv_nmos w=1.28u l=0.26u ng=1
+* Floor current, about 2.3 kohm. It keeps the ring running at VC = 0.1 V at the slow corners.
+XRFLOOR TUNE VSS VSS rppd w=0.5u l=4.25u b=0
 
 * SWITCH AND MIRRORS
-* the switch sits above the tune devices, so their terminals stay near VSS between pulses
-XMSW VBI CLKS TUNE VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XMPD VBI VBI VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMPM VB VBI VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5    ; 1:2.5 into the VB diode
-XMND VB VB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+* The tune switch sits above the tune devices, so their terminals stay near VSS between pulses.
+* The diode is an eighth of the two PMOS starve devices it drives, so that about 1 pF of gate on
+* VBI settles in a few hundred ps. With a diode four times narrower VBI was still 6 mV off at
+* t0 + 2 ns, and the carrier chirped through the window where the phase is taken. The VB branch
+* carries the diode current 1:1.
+XMSW VBI CLKS TUNE VSS sg13_lv_nmos w=48u l=0.13u ng=24
+XMPD VBI VBI PS VDD sg13_lv_pmos w=64u l=0.13u ng=32
+XMPM VB VBI PS VDD sg13_lv_pmos w=64u l=0.13u ng=32
+XMND VB VB VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16
+* The diode and the mirror hang from one supply switch, so that VBI can rest at VSS with no
+* static current and the mirror ratio does not depend on the switch drop
+XMSP PS CLKSB VDD VDD sg13_lv_pmos w=128u l=0.13u ng=32
 
 * PRECHARGE AND DISCHARGE
-* VBI starts at VDD, so the tune path starts at full current and the bias slews fast
-XMPRE VBI CLKS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMDIS VB CLKSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* VBI rests at VSS, not at VDD. The diode then charges it up with its full current at the edge,
+* where the tune current alone took 2 to 6 ns to pull 0.5 pF of starve gates down from VDD at
+* low VC. The starve PMOS is on while CLK is low, so SP rests at VDD.
+XMPRE VBI CLKSB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XMDIS VB CLKSB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * DECOUPLING
 * about 0.6 pF each, 6 ns with the 10 kohm DAC source

@@ -2,16 +2,20 @@
 .subckt vk_ilc VDD VSS CLKS OUTP OUTN CKP CKN
 
 * CROSS-COUPLED PAIRS
-* a quarter of the stage inverters; at 1 um the ring no longer oscillated
-XMN1 OUTP OUTN TP VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMN2 OUTN OUTP TN VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMP1 OUTP OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMP2 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* The latch damps the common mode of the two-stage loop, which is regenerative through the
+* crossed return, and a weaker latch lets that loop latch up (all four ring nodes near VDD) at
+* slow_cold with VC = 1.1 V. Half the stage NMOS width: 14u ran 0.1 GHz faster but latched up
+* with another fingering of the starve devices, 18u ran 0.2 GHz slower.
+XMN1 OUTP OUTN TP VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XMN2 OUTN OUTP TN VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XMP1 OUTP OUTN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XMP2 OUTN OUTP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * SWITCHED TAILS
-* CKP switches OUTP's side; twice the latch width so the tail is a switch, not a limit
-XMT1 TP CKP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMT2 TN CKN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* CKP switches OUTP's side. A tail under the latch width limits the NMOS half, and the ring
+* then latched up at slow_cold with VC = 1.1 V.
+XMT1 TP CKP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XMT2 TN CKN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 
 * RING RESET
 * holds both ring nodes at VDD while CLKS is low, so every pulse starts from one state

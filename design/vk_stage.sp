@@ -2,19 +2,22 @@
 .subckt vk_stage VDD VSS VBI VB INP INN OUTP OUTN
 
 * STARVE DEVICES
-* shared by both inverters, so the pair behaves as a differential stage; they must stay in
-* saturation, because the common-mode loop through two stages is regenerative when they do not
-XMPS SP VBI VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16  ; 8x the bias diode
-XMNS SN VB VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8    ; 3.2x the VB diode, matches the PMOS current
+* One pair is shared by both inverters, so that the stage steers a common-mode current like a
+* differential pair. They are wide because at ss, 1.08 V, -20 C every 10 mV they drop comes out of
+* the inverters' overdrive, and narrower ones (48u/96u) cost 0.4 GHz there.
+XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=64  ; 4x the VBI diode
+XMNS SN VB VSS VSS sg13_lv_nmos w=170u l=0.13u ng=40   ; 5.3x the VB diode
 
 * INVERTERS
-XMPA OUTN INP SP VDD sg13_lv_pmos w=8u l=0.13u ng=4   ; 2:1 for a mid-rail trip point
-XMNA OUTN INP SN VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMPB OUTP INN SP VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XMNB OUTP INN SN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* A PMOS/NMOS ratio of 1.5 rather than 2 was faster at slow_cold (4.87 against 4.54 GHz), and the
+* common mode still rests near VDD/2 there
+XMPA OUTN INP SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
+XMNA OUTN INP SN VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XMPB OUTP INN SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
+XMNB OUTP INN SN VSS sg13_lv_nmos w=32u l=0.13u ng=16
 
 * SHUNT-SHUNT FEEDBACK
-* about 8.5 kohm; 4 kohm and below starved the loop gain at 4 GHz
+* about 8.5 kohm; 4 to 10 kohm gave the same frequency, the swing is set by the latch
 XRA OUTN INP VSS rppd w=0.5u l=16u b=0
 XRB OUTP INN VSS rppd w=0.5u l=16u b=0
 .ends vk_stage

@@ -823,3 +823,27 @@ def test_circular_helpers():
     assert measure.circular_spread([42.0]) == 0.0
     with pytest.raises(MeasureError):
         measure.circular_mean([0.0, 180.0])
+
+
+# RECORD SPAN
+
+def test_span_allows_rounding_at_the_end():
+    record = measure.load(CASES / "f2g8_2ns.txt", VDD)
+    end = record.time[-1]
+    record.check_span(record.time[0], end + 1e-24, "rounding")
+    with pytest.raises(MeasureError, match=r"needs .* ns, record holds"):
+        record.check_span(record.time[0], end + 1e-12, "one ps beyond")
+
+
+def test_turn_off_at_the_end_of_the_record():
+    # The last pulse's search ends a quarter period before the record's end, and its envelope
+    # window then reaches the end exactly.
+    shots = [Shot(t0=1.0 * NS), Shot(t0=5.0 * NS)]
+    waves = cases.waves(shots, stop=5.0 * NS + 2.0 * NS + 5.0 * NS, step=1 * PS)
+    record = Record(waves, VDD)
+    pulse = record.pulses[-1]
+    end = record.time[-1] - 0.25 / measure.carrier_frequency(record, pulse)
+    assert end + 0.25 / measure.carrier_frequency(record, pulse) >= record.time[-1]
+    off, stayed_low = measure.turn_off_time(record, pulse)
+    assert stayed_low
+    assert 0.0 < off < 1.0 * NS

@@ -24,6 +24,7 @@ QUADRATURE = -90.0  # vQ lags vI
 IDLE_WINDOW = 10 * NS
 IDLE_GUARD = 0.2 * NS  # before the clock starts to rise
 EDGE_START = 0.10  # of vdd
+SPAN_TOLERANCE = 1e-15  # s
 
 
 class MeasureError(Exception):
@@ -190,7 +191,8 @@ class Record:
         return self.memo(("cumulative", key), integrate)
 
     def check_span(self, start, stop, what):
-        if start < self.time[0] or stop > self.time[-1]:
+        # A window computed back from the record's end can overshoot it by rounding alone.
+        if start < self.time[0] - SPAN_TOLERANCE or stop > self.time[-1] + SPAN_TOLERANCE:
             raise MeasureError(
                 f"{what} needs {start / NS:.4f} to {stop / NS:.4f} ns, "
                 f"record holds {self.time[0] / NS:.4f} to {self.time[-1] / NS:.4f} ns")
