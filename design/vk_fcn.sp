@@ -28,9 +28,14 @@ XMSP PS CLKSB VDD VDD sg13_lv_pmos w=128u l=0.13u ng=32
 * low VC. The starve PMOS is on while CLK is low, so SP rests at VDD.
 XMPRE VBI CLKSB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMDIS VB CLKSB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+* The supply switch's drain would sink slowly through the diode while CLK is low, and its level at
+* the edge moved the first pulse after 30 ns of idle by 6 degrees at typical.
+XMPSD PS CLKSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * DECOUPLING
-* about 0.6 pF each, 6 ns with the 10 kohm DAC source
-XCVC VC VSS cap_cmim w=20u l=20u
+* Each edge kicks a few fC into VC through the coarse device as TUNE rises. In a continuous run the
+* kicks pile up on the DAC's 10 kohm, and after a long idle they have drained away. About 2.4 pF
+* (24 ns) keeps that difference to about 2 degrees at typical. VCF has a device 15 times smaller.
+XCVC VC VSS cap_cmim w=40u l=40u
 XCVCF VCF VSS cap_cmim w=20u l=20u
 .ends vk_fcn

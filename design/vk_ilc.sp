@@ -17,6 +17,11 @@ XMP2 OUTN OUTP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XMT1 TP CKP VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMT2 TN CKN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 
+* TAIL HOLD
+* holds the tail nodes at VDD while CLKS is low, for the same reason as the reset below
+XMTR1 TP CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMTR2 TN CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
 * RING RESET
 * holds both ring nodes at VDD while CLKS is low, so every pulse starts from one state
 XMR1 OUTP CLKS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -1,20 +1,26 @@
 * vk_stage
-.subckt vk_stage VDD VSS VBI VB INP INN OUTP OUTN
+.subckt vk_stage VDD VSS VBI VB CLKS INP INN OUTP OUTN
 
 * STARVE DEVICES
 * One pair is shared by both inverters, so that the stage steers a common-mode current like a
 * differential pair. They are wide because at ss, 1.08 V, -20 C every 10 mV they drop comes out of
 * the inverters' overdrive, and narrower ones (48u/96u) cost 0.4 GHz there.
 XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=64  ; 4x the VBI diode
-XMNS SN VB VSS VSS sg13_lv_nmos w=170u l=0.13u ng=40   ; 5.3x the VB diode
+XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=45   ; 5.6x the VB diode
 
 * INVERTERS
 * A PMOS/NMOS ratio of 1.5 rather than 2 was faster at slow_cold (4.87 against 4.54 GHz), and the
 * common mode still rests near VDD/2 there
 XMPA OUTN INP SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
-XMNA OUTN INP SN VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XMNA OUTN INP SN VSS sg13_lv_nmos w=34u l=0.13u ng=17
 XMPB OUTP INN SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
-XMNB OUTP INN SN VSS sg13_lv_nmos w=32u l=0.13u ng=16
+XMNB OUTP INN SN VSS sg13_lv_nmos w=34u l=0.13u ng=17
+
+* IDLE HOLD
+* While CLK is low the NMOS starve device is off and SN would float up through the inverters,
+* whose gates sit at VDD. SN is held at VDD instead, so the start state does not depend on how long
+* the clock was low.
+XMSN SN CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * SHUNT-SHUNT FEEDBACK
 * about 8.5 kohm; 4 to 10 kohm gave the same frequency, the swing is set by the latch

@@ -1,9 +1,9 @@
 .subckt vk_startup VDD VSS CLK VDT b0 b0b b1 b1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN
 
 * SHARPENING INVERTERS
-XSBN CLKSB CLK VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4   ; strong pull-down, CLKSB falls early on the rising pin edge
-XSBP CLKSB CLK VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; falling edge only paces the buffer turn-off
-XSN CLKS CLKSB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4   ; kept narrow to unload CLKSB, only the turn-off edge
+XSBN CLKSB CLK VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8   ; CLKSB must fall early: the bias starts from it, ahead of the tails
+XSBP CLKSB CLK VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8   ; turns the buffers and the bias supply switch off
+XSN CLKS CLKSB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8   ; turn-off edge; 10u left off_ns at 0.58 ns at the slow corners
 XSP CLKS CLKSB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=10  ; CLKS must rise ahead of the first tail line
 
 * SKEW PAIR

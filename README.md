@@ -40,8 +40,8 @@ RESULTS_TABLE
 | RST_N | input | CMOS | low clears the symbol register to 00 |
 | VC | input | 0.1 to 1.1 V | coarse tune, decoupled inside the macro |
 | VCF | input | 0.1 to 1.1 V | fine tune, mid-scale 0.6 V, decoupled inside the macro |
-| VDT | input | 0 to 1.2 V | tail skew, 0.6 V at every corner |
-| IP, IN, QP, QN | output | | buffer outputs |
+| VDT | input | 0 to 1.2 V | tail skew, 1.03 V at every corner (24 to 35 ps between CLK+ and CLK-) |
+| IP, IN, QP, QN | output | | buffer outputs; vQ = QP - QN lags vI = IP - IN by 90 degrees |
 
 The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees.
 
