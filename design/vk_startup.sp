@@ -46,53 +46,36 @@ XC1A sel1 VSS cap_cmim w=8u l=8u
 XC1B sel1b VSS cap_cmim w=8u l=8u
 
 * MULTIPLEXERS
-* The muxes pass the inverted clocks and the line drivers below restore the polarity. While CLK is low every mux node sits at VDD, so a select change cannot lift a
-* tail line.
-XIPAN ckip_b sel0 clkp_b VSS sg13_lv_nmos w=3u l=0.13u    ; carries the falling edge that starts the pulse
-XIPAP ckip_b sel0b clkp_b VDD sg13_lv_pmos w=6u l=0.13u ng=2  ; carries the turn-off edge
-XIPBN ckip_b sel0b clkm_b VSS sg13_lv_nmos w=3u l=0.13u
-XIPBP ckip_b sel0 clkm_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XINAN ckin_b sel0b clkp_b VSS sg13_lv_nmos w=3u l=0.13u
-XINAP ckin_b sel0 clkp_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XINBN ckin_b sel0 clkm_b VSS sg13_lv_nmos w=3u l=0.13u
-XINBP ckin_b sel0b clkm_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQPAN ckqp_b sel1 clkp_b VSS sg13_lv_nmos w=3u l=0.13u
-XQPAP ckqp_b sel1b clkp_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQPBN ckqp_b sel1b clkm_b VSS sg13_lv_nmos w=3u l=0.13u
-XQPBP ckqp_b sel1 clkm_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQNAN ckqn_b sel1b clkp_b VSS sg13_lv_nmos w=3u l=0.13u
-XQNAP ckqn_b sel1 clkp_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQNBN ckqn_b sel1 clkm_b VSS sg13_lv_nmos w=3u l=0.13u
-XQNBP ckqn_b sel1b clkm_b VDD sg13_lv_pmos w=6u l=0.13u ng=2
+* The muxes pass the inverted clocks and the line drivers below restore the polarity. While CLK is
+* low every mux node sits at VDD, so a select change cannot lift a tail line. The TGs are twice
+* the width that speed alone needs, to hold the tail timing against mismatch.
+XIPAN ckip_b sel0 clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4      ; carries the falling edge that starts the pulse
+XIPAP ckip_b sel0b clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8    ; carries the turn-off edge
+XIPBN ckip_b sel0b clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XIPBP ckip_b sel0 clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XINAN ckin_b sel0b clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XINAP ckin_b sel0 clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XINBN ckin_b sel0 clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XINBP ckin_b sel0b clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQPAN ckqp_b sel1 clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQPAP ckqp_b sel1b clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQPBN ckqp_b sel1b clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQPBP ckqp_b sel1 clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQNAN ckqn_b sel1b clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQNAP ckqn_b sel1 clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQNBN ckqn_b sel1 clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQNBP ckqn_b sel1b clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
 
 * TAIL LINE DRIVERS
-* Three inverters, tapered by about 2.5, drive the 24u tail gates. The two extra stages also hold
-* the tails back by about 50 ps at typical, so the bias nodes are further up when the latches fire.
-* With one driver the first half period at VC = 1.1 V was slow and reached the outputs at twice the
-* carrier's amplitude.
-XIPP1 ip_a ckip_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XIPP2 ip_c ip_a VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
-XIPP3 CKIP ip_c VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
-XIPN1 ip_a ckip_b VSS VSS sg13_lv_nmos w=3u l=0.13u
-XIPN2 ip_c ip_a VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XIPN3 CKIP ip_c VSS VSS sg13_lv_nmos w=18u l=0.13u ng=5
-XINP1 in_a ckin_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XINP2 in_c in_a VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
-XINP3 CKIN in_c VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
-XINN1 in_a ckin_b VSS VSS sg13_lv_nmos w=3u l=0.13u
-XINN2 in_c in_a VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XINN3 CKIN in_c VSS VSS sg13_lv_nmos w=18u l=0.13u ng=5
-XQPP1 qp_a ckqp_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQPP2 qp_c qp_a VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
-XQPP3 CKQP qp_c VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
-XQPN1 qp_a ckqp_b VSS VSS sg13_lv_nmos w=3u l=0.13u
-XQPN2 qp_c qp_a VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XQPN3 CKQP qp_c VSS VSS sg13_lv_nmos w=18u l=0.13u ng=5
-XQNP1 qn_a ckqn_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XQNP2 qn_c qn_a VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
-XQNP3 CKQN qn_c VDD VDD sg13_lv_pmos w=36u l=0.13u ng=9
-XQNN1 qn_a ckqn_b VSS VSS sg13_lv_nmos w=3u l=0.13u
-XQNN2 qn_c qn_a VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XQNN3 CKQN qn_c VSS VSS sg13_lv_nmos w=18u l=0.13u ng=5
-
+* One inverter a line, drawn wide, because the drive of each tail line is what mismatch moves: a
+* tapered chain of three inverters spread the phase steps over 3.4 to 16 degrees in 20 samples,
+* with these drivers and muxes they gave 1.1 to 8.1 degrees.
+XIPP CKIP ckip_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12  ; tail gates of 24u
+XIPN CKIP ckip_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6   ; half width, the fall is less critical
+XINP CKIN ckin_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
+XINN CKIN ckin_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XQPP CKQP ckqp_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
+XQPN CKQP ckqp_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+XQNP CKQN ckqn_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
+XQNN CKQN ckqn_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 .ends vk_startup
