@@ -1,0 +1,48 @@
+# Phase steps under mismatch
+
+The phase of each symbol is set by the order and spacing in which the four tail lines switch the
+two latches on. Anything that moves one tail line's edge against another's moves the start state,
+so the step error under mismatch comes mostly from the timing of the tail lines, not from the ring.
+
+## Breakdown by block
+Runs: scratch copies of the mc bench at typical, schematic, VC fixed at 0.547 V instead of
+searched, with the kit's mismatch models and mismatch switched off (mm_ok = 0) in every device
+outside the block named. Eight seeds (1, 3, 5, 7, 13, 14, 19, 20). The core then had three-inverter
+tail-line drivers. With no mismatch anywhere the error is about 1.8 degrees.
+
+| mismatch in | phase_err_deg over the eight seeds |
+|---|---|
+| every block (seeds 13 and 14 only) | 16.1, 13.7 |
+| vk_startup | 2.6 to 14.1 |
+| vk_stage | 1.0 to 5.8 |
+| vk_ilc | 0.9 to 3.5 |
+| vk_fcn | 1.7 to 2.0 |
+| vk_bufin and vk_bufout | 1.8 to 2.1 |
+
+The two runs with mismatch everywhere read within 0.2 degrees of the signoff mc samples with the
+same seeds, so switching the draw off block by block leaves the rest of the draw alone.
+
+Within vk_startup (seeds 3, 7, 13, 14, 19):
+
+| mismatch in | phase_err_deg |
+|---|---|
+| tail-line drivers | 5.6 to 8.6 |
+| transmission-gate muxes | 0.8 to 4.7 |
+| sharpening inverters | 1.9 to 2.1 |
+| skew pair | 1.8 to 2.1 |
+| select drivers and their capacitors | 1.9 to 2.1 |
+
+The skew pair itself matters little, because both halves of each latch take their edges from the
+same two nodes. What each line adds after the muxes is not shared, and that is where the draw lands.
+
+## Sizing
+| tail lines | muxes (NMOS/PMOS) | phase_err_deg, seeds 1 to 20 |
+|---|---|---|
+| three tapered inverters, 3u/6u to 18u/36u | 3u/6u | 3.4 to 16.0 (signoff mc, 8 of 20 over 8) |
+| one inverter, 18u/36u | 6u/12u | 0.9 to 10.6 (1 over 8) |
+| one inverter, 24u/48u | 12u/24u | 1.1 to 8.1 (1 over 8) |
+
+The first row is the signoff mc run of the earlier core (runs/mc.log before this change). The other
+two are the scratch runs described above, with every block drawing its mismatch. The one-inverter
+drivers also no longer start the ring before the bias is up: the clock sharpening inverters were
+made stronger in the same round, so the bias switches on earlier.
