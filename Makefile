@@ -1,10 +1,13 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/velkick.toml
 CORNERS := typ,slow_hot,slow_cold,fast_hot,fast_cold
 
-.PHONY: typ corners mc test check signoff layout extract model datasheet
+.PHONY: typ corners crossings mc test check signoff layout extract model datasheet
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ
@@ -14,6 +17,11 @@ corners:
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) typ tune powerup stab --corner $(CORNERS) 2>&1 | tee runs/corners.log; exit $${PIPESTATUS[0]}
 
+# tune and powerup at the corner crossings that the five corners leave out
+crossings:
+	mkdir -p runs
+	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee runs/crossings.log; exit $${PIPESTATUS[0]}
+
 mc:
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) mc --samples 20 2>&1 | tee runs/mc.log; exit $${PIPESTATUS[0]}
@@ -21,10 +29,23 @@ mc:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, the drawn core built from source first
+signoff: layout
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 
 check: test signoff
 
-layout extract model datasheet:
+# Magic writes rppd without EXTBlock, which the kit's DRC and LVS decks need, so it is added after
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vk_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vk_core.tcl </dev/null >magic.log 2>&1
+	@test -s build/layout/vk_core.gds || { grep -i -B2 -A8 error build/layout/magic.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/vk_core.gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/vk_core.toml vk_core
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -7,8 +7,9 @@ set step = 0
 alterparam tune = 1
 
 * BRACKET, THEN EIGHT STEPS
-* f comes from eight periods after the first rising zero crossing past t0 + 1.0 ns; a pulse
-* whose ninth crossing falls outside t1 - 0.1 ns counts as too slow
+* f comes from eight periods after the first rising zero crossing past t0 + 1.0 ns. Each step
+* holds CLK high for 8 ns but stops at 4.4 ns: a carrier above 4.0 GHz has its ninth crossing by
+* 4.28 ns, so a pulse without one by then is too slow, whatever it does later.
 repeat 10
   if $step = 0
     let vctry = 0.1
@@ -22,14 +23,14 @@ repeat 10
   set vctry = "$&vctry"
   alterparam vcset = $vctry
   reset
-  tran 5p 9.5n
+  tran 5p 4.4n
   let vi = v(ip) - v(in)
   let tcb = -1
   let tce = -1
   meas tran tcb when vi=0 rise=1 td=2.03n
   meas tran tce when vi=0 rise=9 td=2.03n
   let fast = 0
-  if tcb > 0 & tce > tcb & tce < 8.93n
+  if tcb > 0 & tce > tcb
     if 8 / (tce - tcb) > 4e9
       let fast = 1
     end

@@ -5,8 +5,8 @@
 * One pair is shared by both inverters, so that the stage steers a common-mode current like a
 * differential pair. They are wide because at ss, 1.08 V, -20 C every 10 mV they drop comes out of
 * the inverters' overdrive, and narrower ones (48u/96u) cost 0.4 GHz there.
-XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=64  ; twice the VBI diode
-XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=45   ; 2.8x the VB diode
+XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=32  ; twice the VBI diode
+XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=20   ; 2.8x the VB diode
 
 * INVERTERS
 * A PMOS/NMOS ratio of 1.5 rather than 2 was faster at slow_cold (4.87 against 4.54 GHz), and the

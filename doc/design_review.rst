@@ -69,3 +69,82 @@ the last column names what shows it. Rows marked "not yet run" are open items in
      - A PMOS on each ring node holds it at VDD while CLKS is low; two lead-in pulses before every
        measured sequence.
      - Bench ``powerup`` (idle_phase_dev_deg); bench ``mc`` runs with its lead-in pulses.
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was run at every corner and under mismatch, and six more faults held. The
+figures in the last column are from schematic runs of the benches named, with the wire loads
+estimated before the core was drawn taken out (``runs/corners.log``, ``runs/mc.log``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ss, 1.08 V, -20 C the ring does not oscillate: inverters self-biased at VDD/2 behind starve
+       devices sit in weak inversion, and every row at the slow corners errors.
+     - blocks every row at the slow corners
+     - Stage, latch and bias network resized at slow_cold first (32u/48u inverters behind
+       170u/256u starve devices, a latch of half the stage NMOS width, a bias network that rests at
+       VSS and settles within 0.6 ns). Attempts are in ``doc/attempts/vk_core-slow-corners.md``.
+     - Bench ``tune`` at every corner (f_hi_ghz 4.58 GHz at both slow corners); bench ``typ`` at
+       every corner (17 of 17 symbols).
+   * - R11
+     - A frequency is read from a carrier that has died, because every zero crossing counts.
+     - lets a dead ring pass a row
+     - A crossing counts only where the envelope is at least half of the pulse's largest.
+     - ``tests/test_measure.py`` (a ringing that dies in the window fails with a clear error).
+   * - R12
+     - The idle-current window takes in the charge of the next clock edge and reads negative.
+     - a stretch row read from a wrong figure
+     - The window ends 0.2 ns before CLK starts to rise; a negative mean is an error.
+     - ``tests/test_measure.py`` (a negative spike at the edge is left out; a negative mean fails).
+   * - R13
+     - The first pulse after 30 ns of idle sits 23 to 29 deg from the same symbol in a continuous
+       run, because internal nodes float while CLK is low.
+     - costs phase in burst use
+     - SN, the latch tail nodes and the bias supply switch's drain are held while CLK is low, and VC
+       carries 2.4 pF. Causes and steps are in ``doc/attempts/vk_core-burst-start.md``.
+     - Bench ``powerup`` at every corner (idle_phase_dev_deg within 2.6 deg).
+   * - R14
+     - Phase steps under mismatch spread to 31 deg.
+     - blocks phase_mismatch
+     - Mismatch switched on one block at a time showed the tail-line drivers and muxes in
+       ``vk_startup`` to dominate; one wide driver a line and wider muxes. Breakdown in
+       ``doc/mismatch.md``.
+     - Bench ``mc``, 20 samples (1.1 to 7.8 deg).
+   * - R15
+     - The port table gave VDT = 0.6 V while the benches and ``vk_startup`` use 1.03 V.
+     - a user sets the wrong skew
+     - One value, 1.03 V, in the README's port table, the benches and the comments of
+       ``vk_startup``.
+     - Reading.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With QP and QN swapped in the top netlist every row still passed, because only vI sets the
+       phase and the envelope and amplitude do not see the sign of vQ. The port table did not say
+       whether Q leads or lags I.
+     - a transmitter gets the opposite rotation
+     - The port table states that vQ lags vI by 90 deg. Bench ``typ`` measures the phase of vQ less
+       that of vI for every pulse (quad_deg, quad_err_deg), and the project's row ``quadrature``
+       holds quad_err_deg within 8 deg.
+     - ``tests/test_measure.py`` (Q swapped reads 180 deg of error); bench ``typ`` at every corner
+       (quad_deg -90.0, quad_err_deg under 0.1 deg).

@@ -50,16 +50,19 @@ The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 d
 | folder | contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top netlist velkick.sp |
-| benches/ | ngspice decks: typ, tune, mc, powerup, stab, with the shared fixture and VC search |
+| layout/ | vk_core.tcl, the Magic script that draws the core, and its two small helpers |
+| benches/ | ngspice decks: typ, tune, mc, powerup, stab, the core's ring bench, the shared fixture and VC search |
 | python/velkick/ | measure.py, which turns a bench's saved waveforms into the figures |
-| tests/ | tests of the measurement code, on synthetic waveforms in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review table, the measurement note and notes of failed design attempts |
+| tests/ | tests of the measurement code, on synthetic waveforms in tests/cases/; planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the macro, the drawn core, the corner crossings), the locked limits and the list of open items |
+| doc/ | the design review table, the measurement and mismatch notes, the corner crossings, notes of failed design attempts |
+| runs/ | logs of the corner, crossing and mismatch runs that the results below come from |
 
 ## Use
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command installed on the chip machine. Only a run of `signoff run` whose last
+The project needs ngspice, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and
+pytest, a Python with the klayout module (`$PYTHON_EXE`), and `signoff`, the sign-off command
+installed on the chip machine. Only a run of `signoff run` whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
 of open items in `signoff/pending`.
 
@@ -68,10 +71,12 @@ sign-off. The two commands are:
 
 ```
 make typ      # the whole macro at typical, 17-symbol de Bruijn QPSK sequence
-make check    # measurement tests, then signoff run signoff/velkick.toml
+make check    # measurement tests, the core's layout from source, then signoff run on each configuration
 ```
 
 `make typ` prints the VC found for 4.0 GHz, the carrier frequency, settling time, the four phases and
-their steps from 00, and the energy per clock period. `make corners` runs the corner benches and
-`make mc` twenty mismatch samples, each recording its output in runs/, misses too. `make layout
-extract` and `make model datasheet` are not built yet and say so.
+their steps from 00, and the energy per clock period. `make corners` runs the corner benches,
+`make crossings` the tuning and power-up benches at the corner crossings, and `make mc` twenty
+mismatch samples, each recording its output in runs/, misses too. `make layout` draws the core into
+build/layout/ and `make extract` extracts it (capacitance only). `make model datasheet` are not built
+yet and say so.

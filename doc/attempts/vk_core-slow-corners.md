@@ -68,8 +68,19 @@ carrier of 0.40 V, so the tune bench found no crossing at half the peak envelope
 inverters hold the tails back by about 50 ps, the bias nodes are then further up when the latches
 fire, and the first half period is no longer wider than the rest.
 
+## Attempt 8: chirp at fast_hot
+With the 64u diode every corner decoded 17 of 17, but fast_hot gave 9.7 degrees of phase error.
+The periods after the edge there ran 173, 210, 234, 245, 248 and 249.5 ps, so the carrier was still
+settling in the frequency window, and the per-pulse frequencies differed by 25 MHz. At 4 GHz
+fast_hot needs little current, the diode runs near threshold, and VBI crept up with a time
+constant of about 0.25 ns. A longer tail-driver delay or a larger skew changed nothing, and a
+stronger latch moved the error around. Leaving VBI to hold its last value between pulses gave
+1.3 degrees of phase error but 19.9 degrees of preceding-symbol dependence, because the value held
+depends on the last symbol. The bias network now runs at twice the current (a 128u diode against
+512u of starve PMOS), and fast_hot gives 1.4 degrees. Energy at typical went from 30.9 to 34.5 pJ.
+
 ## Where it stands
-The top of the tuning range at both slow corners is 4.46 to 4.48 GHz, 0.5% under the 4.5 GHz limit
-and well under the 4.9 GHz budget. The tuning_high row stays on the list of open items. The next
-step is fewer self-loading devices per ring node: smaller reset devices, and a latch split between
-a small always-on pair and the injection pair.
+With the schematic core (wire loads removed once the core was drawn), the top of the tuning range
+at the slow corners is 4.58 to 4.59 GHz, 2% over the 4.5 GHz limit and under the 4.9 GHz budget
+that allows for the drawn wiring. The first drawn core added about 150 fF to each ring node and
+ran at 2.5 GHz there, so the layout is being redrawn for short ring-node wires.
