@@ -74,8 +74,8 @@ Review of the first landing
 ---------------------------
 
 The first whole circuit was run at every corner and under mismatch, and six more faults held. The
-figures in the last column are from schematic runs of the benches named, with the wire loads
-estimated before the core was drawn taken out (``runs/corners.log``, ``runs/mc.log``).
+figures in the last column are from ``signoff run signoff/velkick.toml`` with vk_core extracted
+from its layout (``runs/signoff.log``), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,9 @@ estimated before the core was drawn taken out (``runs/corners.log``, ``runs/mc.l
      - Stage, latch and bias network resized at slow_cold first (32u/48u inverters behind
        170u/256u starve devices, a latch of half the stage NMOS width, a bias network that rests at
        VSS and settles within 0.6 ns). Attempts are in ``doc/attempts/vk_core-slow-corners.md``.
-     - Bench ``tune`` at every corner (f_hi_ghz 4.58 GHz at both slow corners); bench ``typ`` at
-       every corner (17 of 17 symbols).
+     - Bench ``typ`` at every corner (17 of 17 symbols); bench ``tune`` at every corner, where
+       f_hi_ghz is 4.11 GHz at both slow corners, short of 4.5 GHz (4.58 GHz with the schematic
+       core), so tuning_high stays open.
    * - R11
      - A frequency is read from a carrier that has died, because every zero crossing counts.
      - lets a dead ring pass a row
@@ -111,14 +112,16 @@ estimated before the core was drawn taken out (``runs/corners.log``, ``runs/mc.l
      - costs phase in burst use
      - SN, the latch tail nodes and the bias supply switch's drain are held while CLK is low, and VC
        carries 2.4 pF. Causes and steps are in ``doc/attempts/vk_core-burst-start.md``.
-     - Bench ``powerup`` at every corner (idle_phase_dev_deg within 2.6 deg).
+     - Bench ``powerup`` at every corner: idle_phase_dev_deg within 2.0 deg at typ and the fast
+       corners, 4.5 and 5.7 deg at the slow corners, where VC sits near the top of its range
+       (within 2.6 deg at every corner with the schematic core).
    * - R14
      - Phase steps under mismatch spread to 31 deg.
      - blocks phase_mismatch
      - Mismatch switched on one block at a time showed the tail-line drivers and muxes in
        ``vk_startup`` to dominate; one wide driver a line and wider muxes. Breakdown in
        ``doc/mismatch.md``.
-     - Bench ``mc``, 20 samples (1.1 to 7.8 deg).
+     - Bench ``mc``, 20 samples (1.4 to 6.4 deg; 1.1 to 7.8 deg with the schematic core).
    * - R15
      - The port table gave VDT = 0.6 V while the benches and ``vk_startup`` use 1.03 V.
      - a user sets the wrong skew
@@ -147,4 +150,4 @@ Cases from the second review of the plan
        that of vI for every pulse (quad_deg, quad_err_deg), and the project's row ``quadrature``
        holds quad_err_deg within 8 deg.
      - ``tests/test_measure.py`` (Q swapped reads 180 deg of error); bench ``typ`` at every corner
-       (quad_deg -90.0, quad_err_deg under 0.1 deg).
+       (quad_err_deg 1.2 deg at most); the planted fault ``tests/faults/q_outputs_swapped.patch``.

@@ -231,9 +231,10 @@ def test_tune_reads_each_file():
     result = run("tune", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt")
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
-    assert list(figures) == ["f_lo_ghz", "f_hi_ghz"]
+    assert list(figures) == ["f_lo_ghz", "f_hi_ghz", "quad_err_deg"]
     assert figures["f_lo_ghz"] == pytest.approx(2.800, abs=1e-3)
     assert figures["f_hi_ghz"] == pytest.approx(4.600, abs=1e-3)
+    assert figures["quad_err_deg"] == pytest.approx(0.0, abs=0.1)
 
     figures = figures_of(run("tune", CASES / "f4g6_8ns.txt", CASES / "f2g8_8ns.txt"))
     assert figures["f_lo_ghz"] == pytest.approx(4.600, abs=1e-3)
@@ -287,6 +288,7 @@ def test_tune_ringing_fails():
     assert result.returncode != 0
     assert "error: f_lo_ghz: pulse 0 (t0 = 0.2000 ns): 0 of 11" in result.stderr
     assert figures_of(result) == {"f_hi_ghz": pytest.approx(4.600, abs=1e-3)}
+    assert "error: quad_err_deg:" in result.stderr
 
 
 def add_to_vi(waves, values):
@@ -331,6 +333,18 @@ def test_tune_needs_q(tmp_path, missing):
     assert result.returncode != 0
     assert f"error: f_lo_ghz: {path}: column {missing} is missing" in result.stderr
     assert "f_lo_ghz" not in result.stdout
+
+
+@pytest.mark.parametrize("swapped", ["low", "high"])
+def test_tune_quadrature_with_q_swapped(tmp_path, swapped):
+    # Either file with QP and QN crossed must show, since the row takes the worse of the two.
+    paths = {"low": CASES / "f2g8_8ns.txt", "high": CASES / "f4g6_8ns.txt"}
+    waves = measure.read_waves(paths[swapped])
+    waves["qp"], waves["qn"] = waves["qn"], waves["qp"]
+    paths[swapped] = tmp_path / "swapped.txt"
+    cases.write_waves(paths[swapped], waves)
+    figures = figures_of(run("tune", paths["low"], paths["high"]))
+    assert figures["quad_err_deg"] == pytest.approx(180.0, abs=0.1)
 
 
 # PHASE

@@ -647,14 +647,18 @@ def measure_mc(record):
 
 def measure_tune(low, high):
     report = Report()
+
+    def only_pulse(record):
+        record.require("clk", "ip", "in", "qp", "qn")
+        pulses = record.measured
+        if len(pulses) != 1:
+            raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
+        return pulses[0]
+
     for name, record in (("f_lo_ghz", low), ("f_hi_ghz", high)):
-        def single(record=record):
-            record.require("clk", "ip", "in", "qp", "qn")
-            pulses = record.measured
-            if len(pulses) != 1:
-                raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
-            return carrier_frequency(record, pulses[0]) / 1e9
-        report.add(name, single)
+        report.add(name, lambda record=record: carrier_frequency(record, only_pulse(record)) / 1e9)
+    report.add("quad_err_deg", lambda: max(quadrature_error(record, [only_pulse(record)])
+                                           for record in (low, high)))
     return report
 
 

@@ -142,7 +142,7 @@ then non-zero. Figures that could be computed are still printed, for diagnosis.
 |---|---|
 | typ | symbols_ok, f_ghz, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, vbi_settle_ns, vb_settle_ns, vc_step_mv, phase and step of each symbol |
 | mc | phase_err_deg, phase and step of each symbol, symbols_ok, f_ghz |
-| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file |
+| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file, and quad_err_deg, the larger of the two pulses' quadrature errors |
 | powerup | first_settle_ns, idle_ua, idle_out_mv, idle_phase_dev_deg |
 
 ## Tests

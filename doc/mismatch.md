@@ -42,7 +42,12 @@ same two nodes. What each line adds after the muxes is not shared, and that is w
 | one inverter, 18u/36u | 6u/12u | 0.9 to 10.6 (1 over 8) |
 | one inverter, 24u/48u | 12u/24u | 1.1 to 8.1 (1 over 8) |
 
-The first row is the signoff mc run of the earlier core (runs/mc.log before this change). The other
-two are the scratch runs described above, with every block drawing its mismatch. The one-inverter
-drivers also no longer start the ring before the bias is up: the clock sharpening inverters were
-made stronger in the same round, so the bias switches on earlier.
+The first row is the signoff mc run of the earlier core, whose log the next run replaced. The other
+two are the scratch runs described above, with every block drawing its mismatch. The signoff mc run
+of the last row's design gave 1.1 to 7.8 degrees with the schematic core (runs/mc-schematic.log)
+and 1.4 to 6.4 degrees with the core extracted (runs/signoff.log).
+
+A single driver had made the first half period slow at VC = 1.1 V at the slow corners, because
+the tails fired before the bias was up (doc/attempts/vk_core-slow-corners.md, attempt 7). The
+clock sharpening inverters were made stronger in the same round, so the bias now switches on
+early enough for one driver.

@@ -80,7 +80,9 @@ depends on the last symbol. The bias network now runs at twice the current (a 12
 512u of starve PMOS), and fast_hot gives 1.4 degrees. Energy at typical went from 30.9 to 34.5 pJ.
 
 ## Where it stands
-With the schematic core (wire loads removed once the core was drawn), the top of the tuning range
-at the slow corners is 4.58 to 4.59 GHz, 2% over the 4.5 GHz limit and under the 4.9 GHz budget
-that allows for the drawn wiring. The first drawn core added about 150 fF to each ring node and
-ran at 2.5 GHz there, so the layout is being redrawn for short ring-node wires.
+With the schematic core (wire loads removed once the core was drawn) the top of the tuning range at
+the slow corners is 4.58 to 4.59 GHz, 2% over the 4.5 GHz limit and under the 4.9 GHz budget that
+allows for the drawn wiring. With the drawn core extracted it is 4.11 GHz at both slow corners
+(doc/attempts/vk_core-layout-wiring.md), so tuning_high stays open. Every other row holds at every
+corner with the drawn core, and 4.0 GHz is still inside the range at the slow corners, at
+VC = 0.91 V.
