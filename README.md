@@ -104,7 +104,7 @@ The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 d
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top netlist velkick.sp |
 | layout/ | vk_core.tcl, the Magic script that draws the core, and its two small helpers |
-| benches/ | ngspice decks: typ, tune, mc, powerup, stab, the core's ring bench, the shared fixture and VC search |
+| benches/ | ngspice decks: typ, tune, mc, powerup, stab, with the shared fixture and VC search |
 | python/velkick/ | measure.py, which turns a bench's saved waveforms into the figures |
 | tests/ | tests of the measurement code, on synthetic waveforms in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the macro, the drawn core, the corner crossings), the locked limits and the list of open items |
