@@ -28,10 +28,11 @@ whose sign sets that stage's start state, which gives four carrier phases 90 deg
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/velkick.toml` at commit bbf5726, whose
-verdict and per-bench figures are kept in runs/signoff.log, with vk_core simulated from its layout, extracted by Magic with
-capacitance only, and the start-up network, register and buffers as schematic. VC is searched for
-4.0 GHz at each corner. Limits are the specification's, apart from the project's own quadrature row.
+The figures below come from the CI run of commit 5095ff2 (`bash .ci/run` on a clean clone), whose
+verdicts and per-bench figures are kept in runs/signoff.log. vk_core is simulated from its layout,
+extracted by Magic with capacitance only, and the start-up network, register and buffers as
+schematic. VC is searched for 4.0 GHz at each corner. Limits are the specification's, apart from
+the project's own two quadrature rows.
 
 | row | limit | typ | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -46,6 +47,7 @@ capacitance only, and the start-up network, register and buffers as schematic. V
 | buffer_stability | >= 45 deg | 69 | 77 | 104 | 75 | 72 |
 | startup | <= 1.0 ns | 0.40 | 0.57 | 0.75 | 0.32 | 0.24 |
 | quadrature | <= 8 deg (own row) | 0.22 | 0.28 | 1.21 | 0.24 | 0.24 |
+| quadrature_tune | <= 8 deg (own row) | 0.25 | 0.47 | 6.51 | 0.29 | 0.26 |
 | energy (pJ per period) | <= 40 pJ at typ | 36.5 | 31.4 | 31.8 | 50.5 | 50.0 |
 | off_current (uA, stretch) | <= 10 uA at fast_hot | 0.22 | 0.24 | 0.12 | 4.20 | 0.26 |
 | idle phase deviation (deg) | none, target 4 deg | -2.0 | -5.7 | -4.5 | -1.7 | -1.5 |
