@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/velkick.toml
 CORNERS := typ,slow_hot,slow_cold,fast_hot,fast_cold
 
-.PHONY: typ corners crossings mc test check signoff layout extract model datasheet
+.PHONY: typ corners crossings mc test check signoff layout extract plot model datasheet
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ
@@ -46,6 +46,10 @@ layout:
 
 extract: layout
 	$(SIGNOFF) extract signoff/vk_core.toml vk_core
+
+# doc/vk_core_layout.png is generated from the built layout
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vk_core.gds doc/vk_core_layout.png 900 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -133,5 +133,7 @@ make check    # measurement tests, the core's layout from source, then signoff r
 their steps from 00, and the energy per clock period. `make corners` runs the corner benches,
 `make crossings` the tuning and power-up benches at the corner crossings, and `make mc` twenty
 mismatch samples, each recording its output in runs/, misses too. `make layout` draws the core into
-build/layout/ and `make extract` extracts it (capacitance only). `make model datasheet` are not built
+build/layout/ and `make extract` extracts it (capacitance only). `make plot` draws
+doc/vk_core_layout.png from the built layout with layout/plot.py; that PNG is generated and
+committed only as a picture. `make model datasheet` are not built
 yet and say so.
