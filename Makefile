@@ -51,5 +51,13 @@ extract: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/vk_core.gds doc/vk_core_layout.png 900 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# the model's fit and figures at every corner; the typical corner's parameters feed the logic bench
+MODEL_RUNS := build/signoff/velkick.sim.model/spec/model
+model:
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) 2>&1 | tee runs/model.log; exit $${PIPESTATUS[0]}
+	{ echo "# copied by make model from its run at typ; do not edit"; cat $(MODEL_RUNS)/typ/model.params; } > model/velkick_typ.params
+
+# doc/datasheet.md, its plots and the README's results from the last whole signoff run; RUN names it
+datasheet: layout
+	$(PYTHON) doc/datasheet.py --records build/signoff/velkick --run "$(RUN)" --python-exe "$(PYTHON_EXE)" --layers "$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"

@@ -151,3 +151,45 @@ Cases from the second review of the plan
        holds quad_err_deg within 8 deg.
      - ``tests/test_measure.py`` (Q swapped reads 180 deg of error); bench ``typ`` at every corner
        (quad_err_deg 1.2 deg at most); the planted fault ``tests/faults/q_outputs_swapped.patch``.
+
+Cases from the review of the model, the sequencer and the flow
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model fitted as a sum of starved and intrinsic delays reads 6.3 % high at VC = 0.6 V at
+       slow_cold, where the carrier sits just below the sharp top of the tuning curve.
+     - blocks model_agreement
+     - The carrier frequency is the lower of the starved frequency and a fitted top frequency,
+       with a fitted knee (doc/attempts/model-frequency-form.md).
+     - Bench ``model`` at every corner (freq_err_pct); ``tests/test_model_fit.py`` (a known curve
+       is fitted back within 1 %).
+   * - M2
+     - A fit point at VC = 0.6 V would make the agreement figure a fit residual.
+     - the check proves nothing
+     - The fit refuses any point within 1 mV of 0.6 V.
+     - ``tests/test_model_fit.py``.
+   * - M3
+     - A fine device drawn as wide as the coarse one moves no agreement figure, because the fit
+       follows the circuit, yet VCF then tunes as hard as VC and a fine DAC loses its meaning.
+     - the fine trim is lost unseen
+     - The model bench prints fine_ratio = f_fine / f_coarse, and the project's row
+       ``fine_tune_ratio`` holds it at 0.25 or less (the devices are drawn 1/15 apart).
+     - Bench ``model`` at every corner; the planted fault ``tests/faults/fine_device_wide.patch``.
+   * - M4
+     - A reset held low from time 0 gives no falling edge, so the asynchronous reset of the
+       sequencer and of the model's symbol register never acts and their outputs stay X until a
+       clock edge.
+     - unknown symbols after power-up in simulation
+     - Every bench asserts reset after time 0, from high or from unknown, so that the reset edge
+       exists, as it does behind a power-on reset.
+     - The reset test in ``benches/velkick_seq_reset.sv`` (logic.reset_unknowns), which also
+       counts the unknowns before reset to show that its counter sees them.

@@ -403,6 +403,10 @@ def phase(record, pulse, signal="vi"):
 
 
 def _phase(record, pulse, signal):
+    return float(np.degrees(np.angle(complex_amplitude(record, pulse, signal))))
+
+
+def complex_amplitude(record, pulse, signal="vi"):
     # The frequency is that of vI for either signal.
     frequency = carrier_frequency(record, pulse)
     period = 1.0 / frequency
@@ -411,7 +415,23 @@ def _phase(record, pulse, signal):
     values = record.sample(getattr(record, signal), np.append(times, start + period),
                            f"{signal} phase of {pulse.label()}")
     rotated = np.sum(values[:-1] * np.exp(-2j * np.pi * frequency * (times - pulse.t0)))
-    return float(np.degrees(np.angle(rotated)))
+    return complex(2 * rotated / PHASE_POINTS)
+
+
+def error_vector_magnitude(values, symbols):
+    """rms error against the ideal constellation, after one common gain and phase, in percent."""
+    if len(values) != len(symbols) or not values:
+        raise MeasureError(f"{len(values)} complex amplitudes for {len(symbols)} symbols")
+    unknown = sorted(set(symbols) - set(IDEAL_STEP))
+    if unknown:
+        raise MeasureError(f"unknown symbols {', '.join(unknown)}")
+    measured = np.asarray(values, dtype=complex)
+    ideal = np.exp(1j * np.radians([IDEAL_STEP[symbol] for symbol in symbols]))
+    gain = np.sum(measured * np.conj(ideal)) / np.sum(np.abs(ideal) ** 2)
+    if abs(gain) == 0:
+        raise MeasureError("the complex amplitudes have no common part with the ideal symbols")
+    errors = measured / gain - ideal
+    return 100 * float(np.sqrt(np.mean(np.abs(errors) ** 2) / np.mean(np.abs(ideal) ** 2)))
 
 
 def amplitude(record, pulse, values, name):
