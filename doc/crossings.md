@@ -18,9 +18,10 @@ Limits: f_lo_ghz at most 3.5 GHz, f_hi_ghz at least 4.5 GHz, first_settle_ns at 
 At VC = 1.1 V all four ring nodes settle near 1.05 V and the carrier stops within the first ns,
 while the core draws 25 mA. At VC = 0.9 V the same corner runs at 7.0 GHz and at 0.8 V at 6.4 GHz
 (scratch copies of the tune bench, schematic). This is the common-mode latch-up of the slow-corner
-work (doc/attempts/vk_core-slow-corners.md): with the high supply the bias network drives the
-starve devices out of saturation, and the 16u latch no longer damps the common mode. The VC that
-gives 4.0 GHz there lies far below 1.1 V, so the macro works at its operating point, but the tuning
-range does not hold over its whole span. A limit on the top of the bias current, or a stronger
-latch at the price of the slow corners' top frequency, is the next step. The two tuning rows of
-this configuration stay on the list of open items until then.
+work (doc/attempts/vk_core-slow-corners.md): with the high supply the bias network drives the starve
+devices out of saturation, and the 16u latch no longer damps the common mode. The VC that gives 4.0
+GHz there lies far below 1.1 V, so the macro works at its operating point, but the tuning range does
+not hold over its whole span. A stronger latch, a smaller VB mirror and a resistor under the coarse
+device were tried (doc/attempts/crossings-latch-up.md). Each one that holds the crossing lowers the
+slow corners' top frequency, which already misses tuning_high with the drawn core, so the design
+stays as it is and the two tuning rows of this configuration stay on the list of open items.
