@@ -101,7 +101,7 @@ module velkick_model #(
 
   always @(posedge clk) begin
     t0      = $realtime;
-    prior  = started ? sent : 2'b00;
+    prior   = started ? sent : 2'b00;
     sent    = held;
     started = 1;
     f_ghz   = frequency_ghz(vc, vcf);
@@ -121,7 +121,8 @@ module velkick_model #(
   endfunction
 
   function automatic real envelope_off(input real since_ns);
-    envelope_off = since_ns <= off_delay_ns ? e_off : e_off * $exp(-(since_ns - off_delay_ns) / fall_ns);
+    envelope_off = since_ns <= off_delay_ns ? e_off
+                                            : e_off * $exp(-(since_ns - off_delay_ns) / fall_ns);
   endfunction
 
   // OUTPUTS
@@ -133,7 +134,8 @@ module velkick_model #(
     forever begin
       #(STEP_PS);
       if (!started) continue;
-      e     = on ? envelope_on(($realtime - t0) / 1000.0) : envelope_off(($realtime - t1) / 1000.0);
+      e     = on ? envelope_on(($realtime - t0) / 1000.0)
+                 : envelope_off(($realtime - t1) / 1000.0);
       angle = 2.0 * PI * f_ghz * ($realtime - t0) / 1000.0 + phi_rad;
       vi    = 1e-3 * amp_i_mv * e * $cos(angle);
       vq    = 1e-3 * amp_q_mv * e * $cos(angle + quad_deg * PI / 180.0);

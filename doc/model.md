@@ -31,13 +31,14 @@ from the typical corner, copied by `make model` for the sequencer's logic bench.
 | parameter | from |
 |---|---|
 | f_max, f_floor, f_coarse, f_fine, v_th, s, k | least relative error over eight 8 ns tuning pulses: VC = 0.1, 0.3, 0.5, 0.7, 0.9 and 1.1 V at VCF = 0.6 V, and VCF = 0.1 and 1.1 V at VC = 0.5 V |
-| delay, rise | the 10 % and 90 % times of the mean envelope of the pulse run, as a share of each pulse's settled value |
+| delay, rise | the 10 % and 90 % times of the mean envelope of the pulse runs, as a share of each pulse's settled value |
 | off_delay, fall | the 90 % and 10 % times of the same envelope after CLK falls |
-| A_I, A_Q, quad | the mean amplitudes of vI and vQ and their mean phase difference over the pulse run |
-| phi[s][p] | the circular mean phase of each symbol after each preceding symbol in the pulse run |
+| A_I, A_Q, quad | the mean amplitudes of vI and vQ and their mean phase difference over the pulse runs |
+| phi[s][p] | the phase of each symbol after each preceding symbol in the pulse runs |
 
-The pulse run is one lead-in of 00 and then the 16-symbol de Bruijn cycle, so every ordered pair of
-symbols is sent once, at the VC where the fitted model gives 4.0 GHz.
+The pulse runs send the 16-symbol de Bruijn cycle after a 00, so every ordered pair of symbols is
+sent once, at the VC where the fitted model gives 4.0 GHz. The cycle is cut into four runs of four
+pulses, each behind two lead-ins: the reset symbol 00 and the symbol that precedes its part.
 
 ## Figures
 
@@ -50,7 +51,8 @@ f_fine / f_coarse, which the project's own row fine_tune_ratio holds at 0.25 or 
 stays a fine trim.
 
 The bench runs its eight tuning points four at a time, one ngspice thread each and each in its own
-folder, and then the pulse run beside the 0.6 V check point.
+folder, and then the four pulse runs beside the 0.6 V check point. Benches share no results, so
+the tuning points at VC = 0.1 and 1.1 V repeat two runs of the tune bench.
 
 The preceding-symbol dependence, the quadrature angle and the envelope enter the EVM. Phase noise,
 supply noise and VC ripple are not modelled.
