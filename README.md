@@ -135,7 +135,10 @@ the chip machine. Only a run of `signoff run` whose last line is SIGNOFF PASS is
 SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, `bash .ci/run` installs what the project uses and runs the tests and the whole
-sign-off. The two commands are:
+sign-off. On 8 cores that took 36.8 minutes and 250 CPU minutes (commit 854a59b on a clean clone),
+above the 30 minutes that the specification aims at; the model bench is the largest part added
+since the last landing, and no simulator setting shortened the benches without moving their figures
+(doc/attempts/ci-run-time.md). The two commands are:
 
 ```
 make typ      # the whole macro at typical, 17-symbol de Bruijn QPSK sequence
