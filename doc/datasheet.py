@@ -777,26 +777,17 @@ def table(header, lines):
     return out
 
 
-def cell_text(cell, digits=3):
+def cell_text(cell, digits=3, margins=True):
     if cell is None:
         return ""
     value = fmt(cell.value, digits)
     if cell.margin is None:
         return f"_{value}_"
+    if not margins:
+        return f"**{value} (miss)**" if cell.margin < 0 else value
     if cell.margin < 0:
         return f"**{value}, miss by {fmt(-cell.margin, digits)}**"
     return f"{value} ({fmt(cell.margin, digits)})"
-
-
-def value_text(cell, digits=3):
-    if cell is None:
-        return ""
-    value = fmt(cell.value, digits)
-    if cell.margin is None:
-        return f"_{value}_"
-    if cell.margin < 0:
-        return f"**{value} (miss)**"
-    return value
 
 
 def limit_where(result, corners):
@@ -816,12 +807,12 @@ def sentence(text):
     return text[:1].upper() + text[1:].rstrip(".") + "."
 
 
-def results_table(sheet, cell=cell_text, margins=True):
+def results_table(sheet, margins=True):
     lines = []
     for result in sheet.rows:
         digits = DIGITS.get(result.row.quantity, 3)
         line = [result.row.label(), limit_where(result, sheet.corners)]
-        line += [cell(result.cells.get(where), digits) for where in sheet.corners]
+        line += [cell_text(result.cells.get(where), digits, margins) for where in sheet.corners]
         if margins:
             line.append(result.verdict)
         lines.append(line + [result.source])
@@ -1007,14 +998,14 @@ def readme_results(sheet):
            "row does not apply. doc/datasheet.md gives the margins, the model's own figures and "
            "the plots.", ""]
     out += legend_lines(sheet)
-    out += results_table(sheet, cell=value_text, margins=False)
+    out += results_table(sheet, margins=False)
     for result in sheet.mismatch:
         out += ["", mismatch_summary(result, sheet.mismatch_samples[result.row.name])]
     if sheet.one_run:
         out += ["", "The sequencer's rows each come from one run:", ""]
         out += table(["row", "limit", "value", "source"],
                      [[result.row.label(), result.row.limit_text(),
-                       value_text(next(iter(result.cells.values()))), result.source]
+                       cell_text(next(iter(result.cells.values())), margins=False), result.source]
                       for result in sheet.one_run])
     out += open_items(sheet.rows + sheet.mismatch + sheet.one_run)
     note = idle_phase_note(sheet)

@@ -117,7 +117,7 @@ def test_failed_rows_are_listed_with_their_reason(tmp_path):
 
 def test_readme_value_marks_a_miss_only_where_it_misses(tmp_path):
     sheet = rows_of(*make_records(tmp_path))
-    text = "\n".join(datasheet.results_table(sheet, cell=datasheet.value_text, margins=False))
+    text = "\n".join(datasheet.results_table(sheet, margins=False))
 
     assert "| tuning_high | >= 4.5 GHz | 6.63 | **4.11 (miss)** | extracted vk_core |" in text
 

@@ -861,3 +861,48 @@ def test_turn_off_at_the_end_of_the_record():
     off, stayed_low = measure.turn_off_time(record, pulse)
     assert stayed_low
     assert 0.0 < off < 1.0 * NS
+
+
+# COMPLEX AMPLITUDE AND EVM
+
+@pytest.mark.parametrize("phase", [0.0, 37.0, -120.0])
+def test_complex_amplitude_of_a_clean_pulse(phase):
+    record = record_of([Shot(t0=1 * NS, phase=phase, amplitude=0.3)])
+    pulse = record.pulses[0]
+    value = measure.complex_amplitude(record, pulse)
+    assert abs(value) == pytest.approx(measure.amplitude(record, pulse, record.vi, "vI"), rel=0.01)
+    assert math.degrees(np.angle(value)) == pytest.approx(phase, abs=0.2)
+    assert math.degrees(np.angle(value)) == pytest.approx(measure.phase(record, pulse))
+
+
+def ideal_points(symbols, gain=1.0, turn=0.0):
+    return [gain * np.exp(1j * math.radians(measure.IDEAL_STEP[symbol] + turn))
+            for symbol in symbols]
+
+
+def test_evm_is_zero_after_common_gain_and_phase():
+    symbols = ["00", "10", "11", "01"] * 5
+    assert measure.error_vector_magnitude(ideal_points(symbols, 0.37, 61.0), symbols) \
+        == pytest.approx(0.0, abs=1e-9)
+
+
+def test_evm_of_one_symbol_turned():
+    symbols = ["00", "10", "11", "01"] * 25
+    values = ideal_points(symbols)
+    turned = [value * np.exp(1j * math.radians(4.0)) if symbol == "10" else value
+              for value, symbol in zip(values, symbols)]
+    evm = measure.error_vector_magnitude(turned, symbols)
+    # a quarter of the points off by 4 degrees, less what the common phase takes out
+    assert 2.5 < evm < 2 * math.sin(math.radians(2.0)) * 100
+    assert evm == pytest.approx(100 * math.sqrt(3) / 4 * 2 * math.sin(math.radians(2.0)), rel=0.02)
+
+
+@pytest.mark.parametrize("values, symbols, message", [
+    ([1 + 0j], ["00", "10"], "complex amplitudes for 2 symbols"),
+    ([], [], "complex amplitudes"),
+    ([1 + 0j], ["02"], "unknown symbols"),
+    ([0j, 0j], ["00", "11"], "no common part"),
+])
+def test_evm_refuses_bad_input(values, symbols, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.error_vector_magnitude(values, symbols)

@@ -665,15 +665,16 @@ def measure_mc(record):
     return report
 
 
+def only_pulse(record):
+    record.require("clk", "ip", "in", "qp", "qn")
+    pulses = record.measured
+    if len(pulses) != 1:
+        raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
+    return pulses[0]
+
+
 def measure_tune(low, high):
     report = Report()
-
-    def only_pulse(record):
-        record.require("clk", "ip", "in", "qp", "qn")
-        pulses = record.measured
-        if len(pulses) != 1:
-            raise MeasureError(f"{record.source}: {len(pulses)} pulses, expected one")
-        return pulses[0]
 
     for name, record in (("f_lo_ghz", low), ("f_hi_ghz", high)):
         report.add(name, lambda record=record: carrier_frequency(record, only_pulse(record)) / 1e9)

@@ -155,10 +155,7 @@ def ngspice(jobs, kit):
 
 def frequency_of(path, vdd):
     record = measure.load(path, vdd)
-    pulses = record.pulses
-    if len(pulses) != 1:
-        raise MeasureError(f"{path}: {len(pulses)} pulses, expected one")
-    return measure.carrier_frequency(record, pulses[0]) / 1e9
+    return measure.carrier_frequency(record, measure.only_pulse(record)) / 1e9
 
 
 def symbol_index(symbol):
