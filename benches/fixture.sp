@@ -25,7 +25,9 @@ RVCF vcfs vcf 10k
 VVDT vdts 0 {vdt}
 RVDT vdts vdt 10k
 
-XDUT vddm 0 clk b0 b1 rstn vc vcf vdt ip in qp qn velkick
+* The macro's body, each supply strap on the bench supply through its own current probe
+XDUT vddm vddm vddm vddm vddm 0 clk b0 b1 rstn vc vcf vdt ip in qp qn velkick_domains
+.probe i(xdut, 1) i(xdut, 2) i(xdut, 3) i(xdut, 4) i(xdut, 5)
 
 * LOADS
 XLNIP lip ip 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
