@@ -9,20 +9,21 @@ CORNERS := typ,slow_hot,slow_cold,fast_hot,fast_cold
 
 .PHONY: typ corners crossings mc test check signoff layout extract plot model datasheet
 
-typ:
+# every target that simulates the drawn core builds it first
+typ: layout
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ
 
 # corner and mismatch results are recorded in runs/, misses too
-corners:
+corners: layout
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) typ tune powerup stab --corner $(CORNERS) 2>&1 | tee runs/corners.log; exit $${PIPESTATUS[0]}
 
 # tune and powerup at the corner crossings that the five corners leave out
-crossings:
+crossings: layout
 	mkdir -p runs
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee runs/crossings.log; exit $${PIPESTATUS[0]}
 
-mc:
+mc: layout
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) mc --samples 20 2>&1 | tee runs/mc.log; exit $${PIPESTATUS[0]}
 
@@ -53,7 +54,7 @@ plot: layout
 
 # the model's fit and figures at every corner; the typical corner's parameters feed the logic bench
 MODEL_RUNS := build/signoff/velkick.sim.model/spec/model
-model:
+model: layout
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) 2>&1 | tee runs/model.log; exit $${PIPESTATUS[0]}
 	{ echo "# copied by make model from its run at typ; do not edit"; cat $(MODEL_RUNS)/typ/model.params; } > model/velkick_typ.params

@@ -1,4 +1,4 @@
-* tune: carrier frequency at VC = 0.1 V and 1.1 V with VCF at mid-scale, one 8 ns pulse each
+* tune: carrier frequency at VC = 0.1 to 1.1 V in steps of 0.2 V with VCF at mid-scale, one 8 ns pulse each
 .include fixture.sp
 
 VCLK clkb 0 0
@@ -10,26 +10,20 @@ VRST rsts 0 PWL(0 0 0.5n 0 0.5625n {vdd})
 set wr_singlescale
 set wr_vecnames
 alterparam tune = 1
-alterparam vcset = 0.1
-reset
-tran 2p 9.5n 0 5p
-let clk = v(clk)
-let ip = v(ip)
-let in = v(in)
-let qp = v(qp)
-let qn = v(qn)
-linearize clk ip in qp qn
-wrdata tune_lo.txt clk ip in qp qn
-
-alterparam vcset = 1.1
-reset
-tran 2p 9.5n 0 5p
-let clk = v(clk)
-let ip = v(ip)
-let in = v(in)
-let qp = v(qp)
-let qn = v(qn)
-linearize clk ip in qp qn
-wrdata tune_hi.txt clk ip in qp qn
+foreach point 010 030 050 070 090 110
+  let vc = $point / 100
+  set vc = "$&vc"
+  alterparam vcset = $vc
+  reset
+  tran 2p 9.5n 0 5p
+  let clk = v(clk)
+  let ip = v(ip)
+  let in = v(in)
+  let qp = v(qp)
+  let qn = v(qn)
+  linearize clk ip in qp qn
+  wrdata tune_{$point}.txt clk ip in qp qn
+  destroy all
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* typ: VC search, two lead-in pulses of 00, then the 17-symbol de Bruijn QPSK sequence
+* typ: VC search, two lead-in pulses of 00, the 17-symbol de Bruijn QPSK sequence, then one 8 ns pulse
 .include fixture.sp
 .include vcsearch.sp
 
@@ -24,13 +24,32 @@ let in = v(in)
 let qp = v(qp)
 let qn = v(qn)
 let idd = -i(vddm)
+let idd_stage = i(xdut:vdd)
+let idd_latch = i(xdut:vddl)
+let idd_bias = i(xdut:vddb)
+let idd_start = i(xdut:vdds)
+let idd_buf = i(xdut:vddo)
 let vbi = v(xdut.xcore.vbi)
 let vb = v(xdut.xcore.vb)
 let vci = v(vc)
 let vcfi = v(vcf)
-linearize clk b0 b1 ip in qp qn idd vbi vb vci vcfi
+linearize clk b0 b1 ip in qp qn idd idd_stage idd_latch idd_bias idd_start idd_buf vbi vb vci vcfi
 set wr_singlescale
 set wr_vecnames
-wrdata typ.txt clk b0 b1 ip in qp qn idd vbi vb vci vcfi
+wrdata typ.txt clk b0 b1 ip in qp qn idd idd_stage idd_latch idd_bias idd_start idd_buf vbi vb vci vcfi
+
+* CONTINUOUS CARRIER
+* one 8 ns pulse at the same VC, whose late part the pulses are held against
+destroy all
+alterparam tune = 1
+reset
+tran 2p 9.5n 0 5p
+let clk = v(clk)
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+linearize clk ip in qp qn
+wrdata typ_cw.txt clk ip in qp qn
 .endc
 .end

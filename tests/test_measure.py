@@ -231,14 +231,68 @@ def test_tune_reads_each_file():
     result = run("tune", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt")
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
-    assert list(figures) == ["f_lo_ghz", "f_hi_ghz", "quad_err_deg"]
+    assert list(figures) == ["f_point1_ghz", "f_point2_ghz", "f_lo_ghz", "f_hi_ghz",
+                             "quad_err_deg", "dead_points", "min_step_ghz"]
     assert figures["f_lo_ghz"] == pytest.approx(2.800, abs=1e-3)
     assert figures["f_hi_ghz"] == pytest.approx(4.600, abs=1e-3)
     assert figures["quad_err_deg"] == pytest.approx(0.0, abs=0.1)
+    assert figures["dead_points"] == 0
+    assert figures["min_step_ghz"] == pytest.approx(1.800, abs=1e-3)
 
     figures = figures_of(run("tune", CASES / "f4g6_8ns.txt", CASES / "f2g8_8ns.txt"))
     assert figures["f_lo_ghz"] == pytest.approx(4.600, abs=1e-3)
     assert figures["f_hi_ghz"] == pytest.approx(2.800, abs=1e-3)
+    assert figures["min_step_ghz"] == pytest.approx(-1.800, abs=1e-3)
+
+
+def sweep_files(folder, frequencies):
+    """One 8 ns pulse a point, named as the tune bench names them, None for a ringing."""
+    paths = []
+    for index, frequency in enumerate(frequencies):
+        path = folder / f"tune_{10 + 20 * index:03d}.txt"
+        if frequency is None:
+            path.write_text((CASES / "ring2g8_8ns.txt").read_text())
+        else:
+            shot = Shot(t0=1.0 * NS, width=8 * NS, frequency=frequency)
+            cases.write_waves(path, cases.waves([shot], stop=9.5 * NS, step=10 * PS,
+                                                columns=("clk", "ip", "in", "qp", "qn")))
+        paths.append(path)
+    return paths
+
+
+@pytest.mark.parametrize("frequencies, smallest", [
+    ((1.5e9, 2.5e9, 4.0e9, 4.2e9), 0.2),
+    ((1.5e9, 1.7e9, 3.0e9, 4.2e9), 0.2),
+    ((1.5e9, 2.5e9, 2.4e9, 4.2e9), -0.1),
+])
+def test_tune_sweep_smallest_step(tmp_path, frequencies, smallest):
+    figures = figures_of(run("tune", *sweep_files(tmp_path, frequencies)))
+    assert figures["f_030_ghz"] == pytest.approx(frequencies[1] / 1e9, abs=1e-3)
+    assert figures["dead_points"] == 0
+    assert figures["min_step_ghz"] == pytest.approx(smallest, abs=1e-3)
+
+
+@pytest.mark.parametrize("dead", [1, 3])
+def test_tune_sweep_counts_a_dead_point(tmp_path, dead):
+    frequencies = [1.5e9, 2.5e9, 4.0e9, 4.2e9]
+    frequencies[dead] = None
+    result = run("tune", *sweep_files(tmp_path, frequencies))
+    assert result.returncode != 0
+    figures = figures_of(result)
+    assert figures["dead_points"] == 1
+    assert "min_step_ghz" not in figures
+    assert "error: min_step_ghz: no step across a point without a carrier" in result.stderr
+    assert f"tune_{10 + 20 * dead:03d}.txt" in result.stdout
+    if dead == 3:
+        assert "error: f_hi_ghz:" in result.stderr
+
+
+def test_tune_sweep_garbled_point_is_no_dead_point(tmp_path):
+    paths = sweep_files(tmp_path, [1.5e9, 2.5e9, 4.0e9])
+    paths[1].write_text((CASES / "bad_time_order.txt").read_text())
+    result = run("tune", *paths)
+    assert result.returncode != 0
+    assert "dead_points" not in figures_of(result)
 
 
 @pytest.mark.parametrize("low, high, failing", [("f2g8_2ns.txt", "f4g6_8ns.txt", "f_lo_ghz"),
@@ -253,7 +307,7 @@ def test_tune_short_pulse_fails(low, high, failing):
 
 def test_tune_needs_one_pulse():
     record = record_of(cases.sequence(["00", "00"], width=8 * NS, period=10 * NS))
-    report = measure.measure_tune(record, record)
+    report = measure.measure_tune([record, record])
     assert "expected one" in report.errors[0]
 
 
@@ -287,7 +341,9 @@ def test_tune_ringing_fails():
     result = run("tune", CASES / "ring2g8_8ns.txt", CASES / "f4g6_8ns.txt")
     assert result.returncode != 0
     assert "error: f_lo_ghz: pulse 0 (t0 = 0.2000 ns): 0 of 11" in result.stderr
-    assert figures_of(result) == {"f_hi_ghz": pytest.approx(4.600, abs=1e-3)}
+    assert figures_of(result) == {"f_point2_ghz": pytest.approx(4.600, abs=1e-3),
+                                  "f_hi_ghz": pytest.approx(4.600, abs=1e-3),
+                                  "dead_points": 1}
     assert "error: quad_err_deg:" in result.stderr
 
 
@@ -763,7 +819,9 @@ def test_powerup_command(tmp_path):
 # TYPICAL BENCH
 
 TYP_NAMES = ["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
-             "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
+             "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "energy_stage_pj",
+             "energy_latch_pj", "energy_bias_pj", "energy_buf_pj", "energy_start_pj",
+             "pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
              "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
              "step_10_deg", "step_11_deg", "step_01_deg"]
 
@@ -779,8 +837,21 @@ def typ_file(tmp_path_factory):
     return path
 
 
-def test_typ_command(typ_file):
-    result = run("typ", typ_file, "--lead", 2)
+def continuous_file(folder, frequency, name="typ_cw.txt"):
+    path = folder / name
+    shot = Shot(t0=1.0 * NS, width=8 * NS, frequency=frequency)
+    cases.write_waves(path, cases.waves([shot], stop=9.5 * NS, step=5 * PS,
+                                        columns=("clk", "ip", "in", "qp", "qn")))
+    return path
+
+
+@pytest.fixture(scope="module")
+def cw_file(tmp_path_factory):
+    return continuous_file(tmp_path_factory.mktemp("cw"), 4.008e9)
+
+
+def test_typ_command(typ_file, cw_file):
+    result = run("typ", typ_file, cw_file, "--lead", 2)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
     assert list(figures) == TYP_NAMES
@@ -793,32 +864,63 @@ def test_typ_command(typ_file):
     assert figures["off_ns"] == pytest.approx(0.261, abs=0.005)
     assert figures["amp_min_mv"] == pytest.approx(300.0, rel=0.01)
     assert figures["energy_pj"] == pytest.approx(28.824, abs=0.03)
+    for strap, share in cases.STRAP_SHARES.items():
+        assert figures[f"energy_{strap}_pj"] == pytest.approx(share * 28.824, abs=0.01)
+    assert figures["pulse_offset_pct"] == pytest.approx(100 * 0.008 / 4.008, abs=0.002)
+    assert figures["f_cw_ghz"] == pytest.approx(4.008, abs=1e-4)
     assert figures["vbi_settle_ns"] == pytest.approx(0.08 * math.log(0.5 / 0.014), abs=2e-3)
     assert figures["vc_step_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["phase_00_deg"] == pytest.approx(40.0, abs=0.3)
     assert figures["step_01_deg"] == pytest.approx(270.0, abs=0.3)
 
 
-def test_typ_command_counts_lead_pulses_only_when_asked(typ_file):
-    figures = figures_of(run("typ", typ_file))
+@pytest.mark.parametrize("continuous, offset", [(3.992e9, 0.2004), (4.02e9, 0.4975)])
+def test_pulse_offset_either_side(tmp_path, typ_file, continuous, offset):
+    figures = figures_of(run("typ", typ_file, continuous_file(tmp_path, continuous), "--lead", 2))
+    assert figures["pulse_offset_pct"] == pytest.approx(offset, abs=0.002)
+
+
+def test_typ_command_needs_the_continuous_run(typ_file, tmp_path):
+    assert run("typ", typ_file, "--lead", 2).returncode != 0
+    dead = tmp_path / "typ_cw.txt"
+    dead.write_text((CASES / "ring2g8_8ns.txt").read_text())
+    result = run("typ", typ_file, dead, "--lead", 2)
+    assert result.returncode != 0
+    assert "error: pulse_offset_pct:" in result.stderr
+    assert "pulse_offset_pct" not in result.stdout
+
+
+def test_typ_command_missing_strap(tmp_path, cw_file):
+    waves = cases.waves(typ_shots(), step=5 * PS)
+    del waves["idd_bias"]
+    path = tmp_path / "typ.txt"
+    cases.write_waves(path, waves)
+    result = run("typ", path, cw_file, "--lead", 2)
+    assert result.returncode != 0
+    assert re.search(r"error: energy_bias_pj: \S+typ.txt: column idd_bias is missing", result.stderr)
+    assert "energy_stage_pj" in result.stdout
+
+
+def test_typ_command_counts_lead_pulses_only_when_asked(typ_file, cw_file):
+    figures = figures_of(run("typ", typ_file, cw_file))
     assert figures["symbols_ok"] == 19
 
 
-def test_typ_command_missing_column(tmp_path):
+def test_typ_command_missing_column(tmp_path, cw_file):
     waves = cases.waves(typ_shots(), step=5 * PS)
     del waves["vcfi"]
     path = tmp_path / "typ.txt"
     cases.write_waves(path, waves)
-    result = run("typ", path, "--lead", 2)
+    result = run("typ", path, cw_file, "--lead", 2)
     assert result.returncode != 0
     assert "column vcfi is missing" in result.stderr
     assert result.stdout == ""
 
 
-def test_typ_command_reports_a_figure_it_cannot_compute(tmp_path):
+def test_typ_command_reports_a_figure_it_cannot_compute(tmp_path, cw_file):
     path = tmp_path / "short.txt"
     cases.write_waves(path, cases.waves(typ_shots(), step=5 * PS, stop=typ_shots()[-1].t1 + 1 * NS))
-    result = run("typ", path, "--lead", 2)
+    result = run("typ", path, cw_file, "--lead", 2)
     assert result.returncode != 0
     assert "error: energy_pj:" in result.stderr
     assert "energy_pj" not in result.stdout

@@ -12,6 +12,7 @@ SYMBOLS = ("00", "10", "11", "01")
 IDEAL_STEP = {"00": 0.0, "10": 90.0, "11": 180.0, "01": 270.0}
 
 FREQUENCY_WINDOW = (1.0 * NS, 0.1 * NS)  # after t0, before t1
+CONTINUOUS_START = 4.0 * NS  # after t0 of an 8 ns pulse, where the bias has long settled
 LIVE_FRACTION = 0.5  # of the pulse's largest envelope, for a crossing to count
 SETTLED_WINDOW = (1.4 * NS, 0.1 * NS)
 PHASE_CENTRE = 1.5 * NS
@@ -29,6 +30,10 @@ SPAN_TOLERANCE = 1e-15  # s
 
 class MeasureError(Exception):
     pass
+
+
+class NoCarrier(MeasureError):
+    """The record is sound, but the pulse holds no sustained carrier to read."""
 
 
 # WAVE FILES
@@ -277,12 +282,13 @@ class Record:
 
 # CARRIER FREQUENCY
 
-def carrier_frequency(record, pulse):
-    return record.memo(("frequency", pulse.index), lambda: _carrier_frequency(record, pulse))
+def carrier_frequency(record, pulse, after=FREQUENCY_WINDOW[0]):
+    return record.memo(("frequency", pulse.index, after),
+                       lambda: _carrier_frequency(record, pulse, after))
 
 
-def _carrier_frequency(record, pulse):
-    start = pulse.t0 + FREQUENCY_WINDOW[0]
+def _carrier_frequency(record, pulse, after):
+    start = pulse.t0 + after
     stop = pulse.t1 - FREQUENCY_WINDOW[1]
     if stop <= start:
         raise MeasureError(f"{pulse.label()}: clock high for {(pulse.t1 - pulse.t0) / NS:.3f} ns, "
@@ -291,7 +297,7 @@ def _carrier_frequency(record, pulse):
     zeros = record.memo("zeros", lambda: crossings(record.time, record.vi, 0.0, True))
     zeros = zeros[(zeros >= start) & (zeros <= stop)]
     if zeros.size < 3:
-        raise MeasureError(
+        raise NoCarrier(
             f"{pulse.label()}: {zeros.size} rising zero crossings of vI between "
             f"{start / NS:.4f} and {stop / NS:.4f} ns, need 3")
 
@@ -302,7 +308,7 @@ def _carrier_frequency(record, pulse):
     peak = float(envelope_at(record, record.grid(pulse.t0, pulse.t1), provisional, what).max())
     live = envelope_at(record, zeros, provisional, what) >= LIVE_FRACTION * peak
     if np.count_nonzero(live) < 3:
-        raise MeasureError(
+        raise NoCarrier(
             f"{pulse.label()}: {np.count_nonzero(live)} of {zeros.size} rising zero crossings of vI "
             f"between {start / NS:.4f} and {stop / NS:.4f} ns have the envelope at "
             f"{LIVE_FRACTION:.0%} or more of its peak of {1e3 * peak:.4g} mV, need 3")
@@ -311,7 +317,7 @@ def _carrier_frequency(record, pulse):
     # lengthen the mean.
     paired = live[:-1] & live[1:]
     if not paired.any():
-        raise MeasureError(f"{pulse.label()}: no two neighbouring live zero crossings of vI "
+        raise NoCarrier(f"{pulse.label()}: no two neighbouring live zero crossings of vI "
                            f"between {start / NS:.4f} and {stop / NS:.4f} ns")
     return 1.0 / float(np.mean(np.diff(zeros)[paired]))
 
@@ -507,14 +513,14 @@ def preceding_symbol_spread(record, pulses):
 
 # SUPPLY AND BIAS
 
-def energy_per_period(record, pulses):
+def energy_per_period(record, pulses, current="idd"):
     period = record.mean_clock_period()
     start = pulses[0].t0
     stop = pulses[-1].t0 + period
     if stop > record.time[-1]:
         raise MeasureError(f"record ends at {record.time[-1] / NS:.4f} ns, "
                            f"before the last period ends at {stop / NS:.4f} ns")
-    charge = record.integral("idd", start, stop, "energy")
+    charge = record.integral(current, start, stop, "energy")
     return record.vdd * charge / len(pulses)
 
 
@@ -612,7 +618,17 @@ def mean_frequency(record, pulses):
     return float(np.mean([carrier_frequency(record, pulse) for pulse in pulses])) / 1e9
 
 
-def measure_typ(record):
+# supply straps of the macro, by block
+STRAPS = ("stage", "latch", "bias", "buf", "start")
+
+
+def pulse_offset(record, pulses, continuous):
+    """Mean carrier of the pulses against the late part of one long pulse, in percent."""
+    steady = carrier_frequency(continuous, only_pulse(continuous), after=CONTINUOUS_START)
+    return 100 * abs(1e9 * mean_frequency(record, pulses) - steady) / steady
+
+
+def measure_typ(record, continuous=None):
     record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "idd", "vbi", "vb", "vci", "vcfi")
     pulses = record.measured
     report = Report()
@@ -642,6 +658,15 @@ def measure_typ(record):
     report.add("off_ns", turn_off)
     report.add("amp_min_mv", smallest_amplitude)
     report.add("energy_pj", lambda: energy_per_period(record, pulses) * 1e12)
+    for strap in STRAPS:
+        report.add(f"energy_{strap}_pj",
+                   lambda strap=strap: energy_per_period(record, pulses, f"idd_{strap}") * 1e12)
+    if continuous is None:
+        report.fail("pulse_offset_pct", "no continuous run to compare the pulses with")
+    else:
+        report.add("pulse_offset_pct", lambda: pulse_offset(record, pulses, continuous))
+        report.add("f_cw_ghz", lambda: carrier_frequency(continuous, only_pulse(continuous),
+                                                         after=CONTINUOUS_START) / 1e9)
     for node in ("vbi", "vb"):
         report.add(f"{node}_settle_ns",
                    lambda node=node: max(node_settling(record, pulse, node)
@@ -649,8 +674,9 @@ def measure_typ(record):
     report.add("vc_step_mv", lambda: 1e3 * largest_step(record, pulses, ("vci", "vcfi")))
 
     report.order(["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
-                  "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "vbi_settle_ns",
-                  "vb_settle_ns", "vc_step_mv"]
+                  "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj"]
+                 + [f"energy_{strap}_pj" for strap in STRAPS]
+                 + ["pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv"]
                  + PHASE_NAMES)
     return report
 
@@ -673,13 +699,53 @@ def only_pulse(record):
     return pulses[0]
 
 
-def measure_tune(low, high):
-    report = Report()
+def point_name(record, index):
+    """f_030_ghz for a record from tune_030.txt, else the point's place in the sweep."""
+    match = re.search(r"_(\d{3})\.txt$", record.source)
+    return f"f_{match.group(1)}_ghz" if match else f"f_point{index + 1}_ghz"
 
-    for name, record in (("f_lo_ghz", low), ("f_hi_ghz", high)):
-        report.add(name, lambda record=record: carrier_frequency(record, only_pulse(record)) / 1e9)
+
+def measure_tune(records):
+    """Figures of a tuning sweep, its records in rising VC; the ends give f_lo and f_hi."""
+    if len(records) < 2:
+        raise MeasureError(f"a tuning sweep needs two points or more, got {len(records)}")
+    report = Report()
+    low, high = records[0], records[-1]
+
+    frequencies = []
+    dead = []
+    for index, record in enumerate(records):
+        try:
+            frequencies.append(carrier_frequency(record, only_pulse(record)) / 1e9)
+        except NoCarrier as error:
+            frequencies.append(None)
+            dead.append(f"{record.source}: {error}")
+        except MeasureError as error:
+            frequencies.append(None)
+            report.fail(point_name(record, index), error)
+    for index, value in enumerate(frequencies):
+        if value is not None:
+            report.add(point_name(records[index], index), lambda value=value: value)
+
+    for name, index in (("f_lo_ghz", 0), ("f_hi_ghz", -1)):
+        report.add(name, lambda index=index: carrier_frequency(records[index],
+                                                               only_pulse(records[index])) / 1e9)
     report.add("quad_err_deg", lambda: max(quadrature_error(record, [only_pulse(record)])
                                            for record in (low, high)))
+
+    def dead_points():
+        if len(dead) + sum(value is not None for value in frequencies) != len(records):
+            raise MeasureError("a record of the sweep could not be read")
+        return len(dead)
+
+    def smallest_step():
+        if None in frequencies:
+            raise MeasureError("no step across a point without a carrier: " + "; ".join(dead))
+        return min(later - earlier for earlier, later in zip(frequencies, frequencies[1:]))
+
+    report.add("dead_points", dead_points)
+    report.add("min_step_ghz", smallest_step)
+    report.notes.extend(f"no sustained carrier, {line}" for line in dead)
     return report
 
 
@@ -775,21 +841,25 @@ def main(argv=None):
                         help="leave out pulses that rise before this time (for example 6n)")
     arguments = parser.parse_args(argv)
 
-    expected = 2 if arguments.bench == "tune" else 1
-    if len(arguments.files) != expected:
-        parser.error(f"{arguments.bench} takes {expected} wave file(s), "
-                     f"got {len(arguments.files)}")
+    counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "powerup": (1, 1)}
+    least, most = counts[arguments.bench]
+    if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
+        wanted = f"{least} or more" if most is None else str(least)
+        parser.error(f"{arguments.bench} takes {wanted} wave files, got {len(arguments.files)}")
 
     try:
         vdd = supply_voltage(arguments.vdd)
-        records = [load(path, vdd, arguments.lead, arguments.open_last, arguments.after)
-                   for path in arguments.files]
+        # the second record of typ is one long pulse, with no lead-in to leave out
+        options = [(arguments.lead, arguments.open_last, arguments.after)] * len(arguments.files)
         if arguments.bench == "typ":
-            report = measure_typ(records[0])
+            options[1] = (0, False, None)
+        records = [load(path, vdd, *option) for path, option in zip(arguments.files, options)]
+        if arguments.bench == "typ":
+            report = measure_typ(*records)
         elif arguments.bench == "mc":
             report = measure_mc(records[0])
         elif arguments.bench == "tune":
-            report = measure_tune(*records)
+            report = measure_tune(records)
         else:
             report = measure_powerup(records[0])
     except MeasureError as error:
