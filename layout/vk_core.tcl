@@ -273,16 +273,19 @@ foreach s {-1 1} {
     set risers [list \
         4.8 $outn drain XMPA XMNA $I  6.6 $inp gate XMPA XMNA $I \
         11.0 $outp drain XMPB XMNB $I  9.7 $inn gate XMPB XMNB $I \
-        16.0 $outp drain XMP1a XMN1a $L  16.51 $outn gate XMP1a XMN1a $L \
-        19.31 $outn drain XMP2 XMN2 $L  18.8 $outp gate XMP2 XMN2 $L \
-        21.6 $outp drain XMP1b XMN1b $L  21.09 $outn gate XMP1b XMN1b $L]
+        16.0 $outp drain XMP1a XMN1a $L  14.9 $outn gate XMP1a XMN1a $L \
+        18.29 $outn drain XMP2 XMN2 $L  20.4 $outp gate XMP2 XMN2 $L \
+        21.6 $outp drain XMP1b XMN1b $L  22.7 $outn gate XMP1b XMN1b $L]
     foreach {u t kind p n owner} $risers {
         set x [at $u]
         if {$kind eq "drain"} {
             vline m2 $x [contact_y $owner.$p] [contact_y $owner.$n]
         } else {
+            # the latch gates are tapped beside their cells, away from the opposite drain
+            set bar [expr {$s * [lindex [lindex $::dev($owner.$p) 0] [expr {$u > 16.0 && $u < 21.0 ? "end" : 0}]]}]
+            if {$u > 21.0} {set bar [expr {$s * [lindex [lindex $::dev($owner.$p) 0] end]}]}
             foreach y [list $pgate $ngate] {
-                rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                rect m1 [expr {min($x, $bar) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $bar) + 0.15}] [expr {$y + 0.15}]
                 rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
             }
             vline m2 $x $pgate $ngate
