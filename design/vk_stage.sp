@@ -12,10 +12,12 @@ XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=20   ; 2.8x the VB diode
 * INVERTERS
 * A PMOS/NMOS ratio of 1.5 rather than 2 was faster at slow_cold (4.87 against 4.54 GHz), and the
 * common mode still rests near VDD/2 there
-XMPA OUTN INP SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
-XMNA OUTN INP SN VSS sg13_lv_nmos w=34u l=0.13u ng=17
-XMPB OUTP INN SP VDD sg13_lv_pmos w=48u l=0.13u ng=24
-XMNB OUTP INN SN VSS sg13_lv_nmos w=34u l=0.13u ng=17
+* Fingers of 4.8 and 4.25 um as drawn: fewer fingers carry less finger metal and gate poly on the
+* ring nodes, and the gate resistance stays under 10 ohm.
+XMPA OUTN INP SP VDD sg13_lv_pmos w=48u l=0.13u ng=10
+XMNA OUTN INP SN VSS sg13_lv_nmos w=34u l=0.13u ng=8
+XMPB OUTP INN SP VDD sg13_lv_pmos w=48u l=0.13u ng=10
+XMNB OUTP INN SN VSS sg13_lv_nmos w=34u l=0.13u ng=8
 
 * IDLE HOLD
 * While CLK is low the NMOS starve device is off and SN would float up through the inverters,
