@@ -193,3 +193,80 @@ Cases from the review of the model, the sequencer and the flow
        exists, as it does behind a power-on reset.
      - The reset test in ``benches/velkick_seq_reset.sv`` (logic.reset_unknowns), which also
        counts the unknowns before reset to show that its counter sees them.
+
+Review of the second landing and of the plan's new sections
+-----------------------------------------------------------
+
+The second landing was run as landed and its decks, netlists and layout script were read, and the
+plan's sections on headroom, energy and the frequency lock were read against the design. Figures in
+the last column are from the runs named in the README's results table, with vk_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - At ss, 1.32 V, -20 C the drawn core latches up in common mode at VC = 1.1 V, and the
+       crossings configuration simulated the schematic core, so it never saw the drawn one.
+     - a search for VC that tries a high VC climbs to the rail
+     - RESULT_R16
+     - The tune bench sweeps VC from 0.1 to 1.1 V in 0.2 V steps and prints dead_points and
+       min_step_ghz; the project's rows ``tuning_dead_points`` and ``tuning_rising`` hold them at
+       every corner and ``..._crossings`` at every crossing, all on the drawn core; the planted
+       fault ``tests/faults/tune_pins_swapped.patch``.
+   * - R17
+     - ``make typ`` on a fresh clone fails because the layout is not built.
+     - the README's first command does not run
+     - Every target that simulates the drawn core depends on ``layout``.
+     - ``.ci/run`` checks that ``make -n typ`` builds the layout.
+   * - R18
+     - The control network takes 9.4 pJ of the 36.8 pJ a period at typical.
+     - energy margin of 9%
+     - RESULT_R18
+     - Bench ``typ`` prints the energy of each supply strap (energy_stage_pj, energy_latch_pj,
+       energy_bias_pj, energy_buf_pj, energy_start_pj), fed alone through the fixture.
+   * - R19
+     - The 2 ns pulses run 0.3 to 1.4% below the frequency that VC was searched for on 8 ns pulses.
+     - a lock calibrated on a continuous carrier leaves the offset in every pulse
+     - RESULT_R19
+     - Bench ``typ`` prints pulse_offset_pct against one 8 ns pulse at the same VC; the project's row
+       ``pulse_offset`` holds it at 0.5% at every corner.
+   * - R20
+     - The layout script is a small router of 940 lines, and a reader cannot see where a device sits.
+     - the layout cannot be read or changed by hand
+     - ``layout/vk_core.tcl`` is redrawn with explicit rows and coordinates, I and Q mirrored, the
+       latch and tails interleaved, 451 lines. Fewer, wider fingers cut the drawn capacitance on a
+       ring node from 34 to 16 fF (``doc/capacitance.md``).
+     - ``signoff/vk_core.toml`` (DRC, LVS, extraction, ``ring_tuning_high``); the planted fault
+       ``tests/faults/vk_core_tail_gate.patch`` against the new script.
+   * - P1
+     - A fine DAC on VCF cannot follow the coarse step at every corner.
+     - the lock misses its resolution
+     - A fine string between two neighbouring coarse taps (subranging).
+     - Not built yet: the tuning DAC is the next step (``signoff/pending``).
+   * - P2
+     - The lock budget did not add up, and the search calibrates on a continuous carrier.
+     - lock error over target
+     - Rounding to the nearer code, the pulse carrier within 0.15% of a continuous one, a DAC of at
+       most 10 kohm.
+     - Pulse against continuous: bench ``typ`` (pulse_offset_pct). The rest is not built yet.
+   * - P3
+     - A buffer output cannot clock a CMOS prescaler at the slow corners.
+     - the prescaler miscounts
+     - A differential latch divider on IP and IN first.
+     - Not built yet: the prescaler is the next step.
+   * - P4
+     - A 3 pJ control network settles VBI three times more slowly and undoes the chirp target.
+     - phase error at fast_hot
+     - The control network is budgeted at 5 pJ together with its settling.
+     - RESULT_P4
+   * - P5
+     - The capacitance budget did not reach 4.5 GHz at slow_cold.
+     - misses tuning_high
+     - The redraw of R20 with fewer, wider fingers; the buffer input unchanged.
+     - Bench ``tune`` at every corner: f_hi_ghz RESULT_P5.

@@ -1008,3 +1008,18 @@ def test_evm_of_one_symbol_turned():
 def test_evm_refuses_bad_input(values, symbols, message):
     with pytest.raises(MeasureError, match=message):
         measure.error_vector_magnitude(values, symbols)
+
+
+# RING
+
+def test_ring_reads_one_pulse():
+    figures = figures_of(run("ring", CASES / "f4g6_8ns.txt"))
+    assert figures["f_ghz"] == pytest.approx(4.600, abs=1e-3)
+    assert figures["quad_err_deg"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_ring_fails_without_a_carrier():
+    result = run("ring", CASES / "ring2g8_8ns.txt")
+    assert result.returncode != 0
+    assert "error: f_ghz:" in result.stderr
+    assert run("ring", CASES / "f4g6_8ns.txt", CASES / "f2g8_8ns.txt").returncode != 0

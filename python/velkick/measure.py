@@ -749,6 +749,13 @@ def measure_tune(records):
     return report
 
 
+def measure_ring(record):
+    report = Report()
+    report.add("f_ghz", lambda: carrier_frequency(record, only_pulse(record)) / 1e9)
+    report.add("quad_err_deg", lambda: quadrature_error(record, [only_pulse(record)]))
+    return report
+
+
 def measure_powerup(record):
     record.require("clk", "ip", "in", "qp", "qn", "idd")
     report = Report()
@@ -831,7 +838,7 @@ def supply_voltage(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="velkick.measure",
                                      description="Figures of a Velkick bench run from its waves.")
-    parser.add_argument("bench", choices=("typ", "mc", "tune", "powerup"))
+    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup"))
     parser.add_argument("files", nargs="+")
     parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
     parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
@@ -841,7 +848,7 @@ def main(argv=None):
                         help="leave out pulses that rise before this time (for example 6n)")
     arguments = parser.parse_args(argv)
 
-    counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "powerup": (1, 1)}
+    counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1)}
     least, most = counts[arguments.bench]
     if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
         wanted = f"{least} or more" if most is None else str(least)
@@ -860,6 +867,8 @@ def main(argv=None):
             report = measure_mc(records[0])
         elif arguments.bench == "tune":
             report = measure_tune(records)
+        elif arguments.bench == "ring":
+            report = measure_ring(records[0])
         else:
             report = measure_powerup(records[0])
     except MeasureError as error:
