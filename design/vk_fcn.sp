@@ -3,7 +3,7 @@
 
 * TUNE DEVICES
 * fine device in parallel at a fifteenth of the coarse width; long L for a gentle tuning slope
-XMC TUNE VC VSS VSS sg13_lv_nmos w=38.4u l=0.26u ng=8
+XMC TUNE VC VSS VSS sg13_lv_nmos w=38.4u l=0.26u ng=3
 XMF TUNE VCF VSS VSS sg13_lv_nmos w=2.56u l=0.26u ng=2
 * Floor current, about 1.1 kohm. It keeps the ring running at VC = 0.1 V at the slow corners.
 XRFLOOR TUNE VSS VSS rppd w=1u l=4.25u b=0
@@ -15,13 +15,13 @@ XRFLOOR TUNE VSS VSS rppd w=1u l=4.25u b=0
 * carrier otherwise chirps through the window where the phase is taken: each pulse's frequency,
 * read from three or four crossings, then depends on where they fall, and at half this width the
 * phase error at fast_hot was 9.7 degrees. The VB branch carries the diode current 1:1.
-XMSW VBI CLKS TUNE VSS sg13_lv_nmos w=96u l=0.13u ng=12
-XMPD VBI VBI PS VDD sg13_lv_pmos w=128u l=0.13u ng=16
-XMPM VB VBI PS VDD sg13_lv_pmos w=128u l=0.13u ng=16
-XMND VB VB VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8
+XMSW VBI CLKS TUNE VSS sg13_lv_nmos w=96u l=0.13u ng=6
+XMPD VBI VBI PS VDD sg13_lv_pmos w=128u l=0.13u ng=8
+XMPM VB VBI PS VDD sg13_lv_pmos w=128u l=0.13u ng=8
+XMND VB VB VSS VSS sg13_lv_nmos w=64u l=0.13u ng=4
 * The diode and the mirror hang from one supply switch, so that VBI can rest at VSS with no
 * static current and the mirror ratio does not depend on the switch drop
-XMSP PS CLKSB VDD VDD sg13_lv_pmos w=256u l=0.13u ng=32
+XMSP PS CLKSB VDD VDD sg13_lv_pmos w=256u l=0.13u ng=16
 
 * PRECHARGE AND DISCHARGE
 * VBI rests at VSS, not at VDD. The diode then charges it up with its full current at the edge,

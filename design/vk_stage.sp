@@ -6,8 +6,8 @@
 * differential pair. They are wide because at ss, 1.08 V, -20 C every 10 mV they drop comes out of
 * the inverters' overdrive: with 16u/32u inverters, 48u/96u starve devices ran 0.34 GHz slower
 * there than 64u/128u.
-XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=32  ; twice the VBI diode
-XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=20   ; 2.8x the VB diode
+XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=16  ; twice the VBI diode
+XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=10   ; 2.8x the VB diode
 
 * INVERTERS
 * A PMOS/NMOS ratio of 1.5 rather than 2 was faster at slow_cold (4.87 against 4.54 GHz), and the

@@ -132,8 +132,17 @@ set pgate 3.0
 set ngate -3.0
 set pbar 9.0
 set nbar -8.3
-set vdd_y 19.0
-set vss_y -19.3
+set vdd_y 27.0
+set vss_y -28.3
+
+# control network rows and buses, all hung from the VSS rail
+set nctl [expr {$vss_y - 16.92}]
+set top [expr {$nctl - 1.28}]
+foreach {net dy} {VBI 0 VB 0.8 TUNE 1.6 PS 2.4 CLKSB 3.2 CLKS 4.0 VC 5.8 VCF 6.6} {
+    set bus($net) [expr {$top - $dy}]
+}
+set pctl [expr {$top - 5.0}]
+set vddb_y [expr {$pctl - 17.0}]
 
 foreach s {-1 1} {
     set net $side($s)
@@ -161,8 +170,8 @@ foreach s {-1 1} {
     mos $L.XMN1b nmos 4 0.13 2 [at 21.6] $ngate up
 
     # starve devices and tails
-    mos $I.XMPS pmos 8 0.13 32 [at 9.2] 9.9 down
-    mos $I.XMNS nmos 9 0.13 20 [at 7.6] -9.2 up
+    mos $I.XMPS pmos 16 0.13 16 [at 9.2] 9.9 down 50
+    mos $I.XMNS nmos 18 0.13 10 [at 7.6] -9.2 up 56
     mos $L.XMT1a nmos 6 0.13 2 [at 16.0] -15.22 down
     mos $L.XMT2 nmos 6 0.13 4 [at 18.8] -15.22 down
     mos $L.XMT1b nmos 6 0.13 2 [at 21.6] -15.22 down
@@ -173,9 +182,9 @@ foreach s {-1 1} {
         extend $I.$d [evens 10] $pbar
     }
     hline m1 [at 2.1] [at 13.55] $pbar 0.15
-    strap $I.XMPS [odds 32]
-    extend $I.XMPS [evens 32] $vdd_y
-    foreach i {3 7 11 15 19 23} {
+    strap $I.XMPS [odds 16]
+    extend $I.XMPS [evens 16] $vdd_y
+    foreach i {1 5 9 13} {
         set x [strip $I.XMPS $i]
         vline m2 $x [contact_y $I.XMPS] $pbar
         rect via1 [expr {$x - 0.1}] [expr {$pbar - 0.1}] [expr {$x + 0.1}] [expr {$pbar + 0.1}]
@@ -187,9 +196,9 @@ foreach s {-1 1} {
         extend $I.$d [evens 8] $nbar
     }
     hline m1 [at 2.6] [at 13.05] $nbar 0.15
-    strap $I.XMNS [odds 20]
-    extend $I.XMNS [evens 20] $vss_y
-    foreach i {1 5 9 13 17} {
+    strap $I.XMNS [odds 10]
+    extend $I.XMNS [evens 10] $vss_y
+    foreach i {1 5 9} {
         set x [strip $I.XMNS $i]
         vline m2 $x [contact_y $I.XMNS] $nbar
         rect via1 [expr {$x - 0.1}] [expr {$nbar - 0.1}] [expr {$x + 0.1}] [expr {$nbar + 0.1}]
@@ -262,7 +271,7 @@ foreach s {-1 1} {
 
     # CLKS to the small PMOS gates
     hline m1 [at 23.6] [at 32.0] $pgate 0.15
-    vline m2 [at 32.0] $pgate -33.5
+    vline m2 [at 32.0] $pgate $bus(CLKS)
     rect via1 [expr {[at 32.0] - 0.1}] [expr {$pgate - 0.1}] [expr {[at 32.0] + 0.1}] [expr {$pgate + 0.1}]
 
     # ring: drain and gate risers across the channel, metal2
@@ -333,79 +342,105 @@ proc tap {kind x1 x2 y} {
     rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
 }
 tap n -31.5 31.5 $vdd_y
-rect nwell -31.8 2.7 31.8 19.6
+rect nwell -31.8 2.7 31.8 [expr {$vdd_y + 0.6}]
 tap p -31.5 31.5 $vss_y
 rect m1 -34.2 [expr {$vss_y - 0.15}] -31.5 [expr {$vss_y + 0.15}]
 label_port VDD m1 0 $vdd_y
+
+# inner taps beside the latches, for the 20 um latch-up distance now that the rails sit further out
+foreach s {-1 1} I {XSI XSQ} L {XLI XLQ} {
+    tap n [expr {min($s * 15.0, $s * 31.0)}] [expr {max($s * 15.0, $s * 31.0)}] 12.0
+    set x [strip $I.XMSN 0]
+    rect via1 [expr {$x - 0.1}] 11.9 [expr {$x + 0.1}] 12.1
+    tap p [expr {min($s * 14.5, $s * 31.0)}] [expr {max($s * 14.5, $s * 31.0)}] -17.5
+    foreach {d i} {XMT1a 0 XMT1a 2 XMT2 0 XMT2 4 XMT1b 0 XMT1b 2} {
+        set x [strip $L.$d $i]
+        rect via1 [expr {$x - 0.1}] -17.6 [expr {$x + 0.1}] -17.4
+    }
+}
 label_port VSS m1 0 $vss_y
 
 # VDDL joined over the top
 foreach x {-31.0 31.0} {
     stack $x $pbar 1 3
-    vline m3 $x $pbar 20.5
-    stack $x 20.5 3 4
+    vline m3 $x $pbar [expr {$vdd_y + 1.5}]
+    stack $x [expr {$vdd_y + 1.5}] 3 4
 }
-hline m4 -31.0 31.0 20.5 0.15
-label_port VDDL m4 0 20.5
+hline m4 -31.0 31.0 [expr {$vdd_y + 1.5}] 0.15
+label_port VDDL m4 0 [expr {$vdd_y + 1.5}]
 
 # CONTROL NETWORK
-# {name kind w l fingers x gate-y face cover}, NMOS hanging from the VSS rail, PMOS in the VDDB well
+# {name kind w l fingers x cover}, NMOS hanging from the VSS rail, PMOS in the VDDB well
+# The large devices have 13 to 16 um fingers, since their gates are bias lines or switch lines.
+# Every NMOS gate bar is on one line above the buses, so that the risers stay short; the sources
+# of the short devices reach up to the rail in metal1.
 set control {
-    XFCN.XMPRE nmos 16   0.13 2  -29.0 -28.22 down 0
-    XFCN.XMSW  nmos 96   0.13 12 -24.0 -28.22 down 17
-    XFCN.XMC   nmos 38.4 0.26 8  -17.0 -25.02 down 0
-    XFCN.XMF   nmos 2.56 0.26 2  -12.5 -21.5  down 0
-    XFCN.XMPSD nmos 2    0.13 1  -6.0  -22.22 down 0
-    XFCN.XMDIS nmos 16   0.13 2  -3.0  -28.22 down 0
-    XFCN.XMND  nmos 64   0.13 8  3.0   -28.22 down 0
-    XFCN.XMPD  pmos 128  0.13 16 -22.0 -34.5  up   17
-    XFCN.XMSP  pmos 256  0.13 32 -4.0  -34.5  up   17
-    XFCN.XMPM  pmos 128  0.13 16 14.0  -34.5  up   17
+    XFCN.XMPRE nmos 16   0.13 2  -29.0 0
+    XFCN.XMSW  nmos 96   0.13 6  -24.0 9
+    XFCN.XMC   nmos 38.4 0.26 3  -17.0 0
+    XFCN.XMF   nmos 2.56 0.26 2  -12.5 0
+    XFCN.XMPSD nmos 2    0.13 1  -6.0  0
+    XFCN.XMDIS nmos 16   0.13 2  -3.0  0
+    XFCN.XMND  nmos 64   0.13 4  3.0   0
+    XFCN.XMPD  pmos 128  0.13 8  -22.0 9
+    XFCN.XMSP  pmos 256  0.13 16 -4.0  0
+    XFCN.XMPM  pmos 128  0.13 8  14.0  9
 }
-foreach {name kind w l nf x gy face cover} $control {
-    mos $name $kind [expr {double($w) / $nf}] $l $nf $x $gy $face $cover
+foreach {name kind w l nf x cover} $control {
+    set wf [expr {double($w) / $nf}]
+    set gy [expr {$kind eq "nmos" ? $nctl : $pctl}]
+    mos $name $kind $wf $l $nf $x $gy [expr {$kind eq "nmos" ? "down" : "up"}] $cover
 }
-resistor XFCN.XRFLOOR 1 4.25 -9.0 -23.0 0
+set floor_y [expr {$nctl + 6.0}]
+resistor XFCN.XRFLOOR 1 4.25 -9.0 $floor_y 0
+
+proc gate_x {name i} {expr {([strip $name $i] + [strip $name [expr {$i + 1}]]) / 2.0}}
 
 # sources to their rails
-foreach d {XMPRE XMC XMF XMDIS XMND} n {2 8 2 2 8} {extend XFCN.$d [evens $n] $vss_y}
+foreach d {XMPRE XMC XMF XMDIS XMND} n {2 3 2 2 4} {extend XFCN.$d [evens $n] $vss_y}
 extend XFCN.XMPSD {0} $vss_y
-extend XFCN.XMSP [evens 32] -43.5
-tap n -27.0 19.0 -43.5
-rect nwell -27.3 -44.0 19.3 -34.1
-label_port VDDB m1 -20.0 -43.5
+extend XFCN.XMSP [evens 16] $vddb_y
+tap n -27.0 19.0 $vddb_y
+rect nwell -27.3 [expr {$vddb_y - 0.5}] 19.3 [expr {$pctl + 0.4}]
+label_port VDDB m1 -20.0 $vddb_y
 set x -9.0
-vline m2 $x -20.635 $vss_y
+vline m2 $x [expr {$floor_y + 2.365}] $vss_y
 rect via1 [expr {$x - 0.1}] [expr {$vss_y - 0.1}] [expr {$x + 0.1}] [expr {$vss_y + 0.1}]
 
 # drain and source straps
 foreach d {XMPRE XMDIS} {strap XFCN.$d {1}}
-strap XFCN.XMC [odds 8]
+strap XFCN.XMC [odds 3]
 strap XFCN.XMF {1}
 strap XFCN.XMPSD {1}
-strap XFCN.XMND [odds 8]
-strap XFCN.XMSW [odds 12] 0.35
-strap XFCN.XMSW [evens 12] -0.35
+strap XFCN.XMND [odds 4]
+strap XFCN.XMSW [odds 6] 0.35
+strap XFCN.XMSW [evens 6] -0.35
 foreach d {XMPD XMPM} {
-    strap XFCN.$d [odds 16] 0.35
-    strap XFCN.$d [evens 16] -0.35
+    strap XFCN.$d [odds 8] 0.35
+    strap XFCN.$d [evens 8] -0.35
 }
-strap XFCN.XMSP [odds 32]
-rect m1 -7.1 -22.37 -6.0 -22.07
+strap XFCN.XMSP [odds 16]
+set y [gate_y XFCN.XMPSD]
+rect m1 -7.1 [expr {$y - 0.15}] -6.0 [expr {$y + 0.15}]
 
 # buses, metal4, each pin reaching its bus by a metal3 riser:
-# {net bus-y} then pins {x y layer} where layer 1 is a gate bar or resistor pad and 2 a strap
-set buses {
-    VBI   -29.5 {-32.5 -29.5 3  -29.0 -24.0 2  -26.0 -23.65 2  -25.0 -38.37 2  -22.5 -34.5 1  14.0 -34.5 1}
-    VB    -30.3 {0.0 -30.3 2  -3.0 -24.0 2  4.53 -24.0 2  2.0 -28.22 1  12.0 -38.37 2}
-    TUNE  -31.1 {-21.5 -24.35 2  -16.0 -22.4 2  -12.5 -20.64 2  -9.0 -25.365 2}
-    PS    -31.9 {-6.255 -21.0 2  -20.0 -39.07 2  -8.0 -38.72 2  16.0 -39.07 2}
-    CLKSB -32.7 {-28.49 -28.22 1  -6.95 -22.22 1  -2.49 -28.22 1  -4.5 -34.5 1}
-    CLKS  -33.5 {-32.0 -33.5 2  32.0 -33.5 2  -24.0 -28.22 1}
-    VC    -35.3 {-18.0 -25.02 1  -28.5 -45.1 4}
-    VCF   -36.1 {-11.86 -21.5 1  25.0 -45.1 4}
-}
-foreach {net y pins} $buses {
+# {net} then pins {x y layer} where layer 1 is a gate bar or resistor pad and 2 a strap
+proc pin {name i {dy 0}} {list [strip XFCN.$name $i] [expr {[contact_y XFCN.$name] + $dy}] 2}
+proc bar {name x} {list $x [gate_y XFCN.$name] 1}
+set cap_pin [expr {$vddb_y - 1.6}]
+set buses [list \
+    VBI   [concat -32.5 $bus(VBI) 3  [pin XMPRE 1]  [pin XMSW 5 0.35]  [pin XMPD 1 0.35] \
+              [bar XMPD [gate_x XFCN.XMPD 2]]  [bar XMPM 14.0]] \
+    VB    [concat 0.0 $bus(VB) 2  [pin XMDIS 1]  [pin XMND 3]  [bar XMND [gate_x XFCN.XMND 0]] \
+              [pin XMPM 1 0.35]] \
+    TUNE  [concat [pin XMSW 0 -0.35]  [pin XMC 1]  [pin XMF 1]  -9.0 [expr {$floor_y - 2.365}] 2] \
+    PS    [concat [pin XMPSD 1]  [pin XMPD 6 -0.35]  [pin XMSP 15]  [pin XMPM 8 -0.35]] \
+    CLKSB [concat [bar XMPRE -28.49]  [bar XMPSD -6.95]  [bar XMDIS -2.49]  [bar XMSP -4.5]] \
+    CLKS  [concat -32.0 $bus(CLKS) 2  32.0 $bus(CLKS) 2  [bar XMSW -24.0]] \
+    VC    [concat [bar XMC [gate_x XFCN.XMC 2]]  -28.5 $cap_pin 4] \
+    VCF   [concat [bar XMF -11.86]  25.0 $cap_pin 4]]
+foreach {net pins} $buses {
+    set y $bus($net)
     set xs {}
     foreach {x yp layer} $pins {
         if {$layer == 1} {
@@ -422,26 +457,28 @@ foreach {net y pins} $buses {
 }
 
 # ring bias and clock trunks
-vline m3 -32.5 9.9 -29.5
+vline m3 -32.5 9.9 $bus(VBI)
 stack -32.5 9.9 1 3
-vline m2 0.0 -9.2 -30.3
+vline m2 0.0 -9.2 $bus(VB)
 rect via1 -0.1 -9.3 0.1 -9.1
 
 # MIM decoupling: bottom plates on metal5 to VSS, top plates through TopMetal1
+set shift [expr {$vddb_y + 43.5}]
 foreach {name size x y top} {XFCN.XCVC 40 -12.0 -67.0 -28.5 XFCN.XCVCF 20 20.5 -57.0 25.0} {
+    set y [expr {$y + $shift}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     load vk_core
     getcell $cell 0 child 0 0 parent ${x}um ${y}um
     identify $name
     set plate [expr {$y + $size / 2.0 - 0.2}]
-    rect m6 [expr {$top - 0.82}] [expr {$plate - 1.0}] [expr {$top + 0.82}] -44.3
-    rect m5 [expr {$top - 0.45}] -45.55 [expr {$top + 0.45}] -44.65
-    rect via5 [expr {$top - 0.31}] -45.41 [expr {$top + 0.31}] -44.79
-    stack $top -45.1 4 5
+    rect m6 [expr {$top - 0.82}] [expr {$plate - 1.0}] [expr {$top + 0.82}] [expr {$cap_pin + 0.8}]
+    rect m5 [expr {$top - 0.45}] [expr {$cap_pin - 0.45}] [expr {$top + 0.45}] [expr {$cap_pin + 0.45}]
+    rect via5 [expr {$top - 0.31}] [expr {$cap_pin - 0.31}] [expr {$top + 0.31}] [expr {$cap_pin + 0.31}]
+    stack $top $cap_pin 4 5
 }
-rect m5 8.0 -60.0 10.5 -50.0
-rect m5 -34.1 -50.0 -32.0 -48.0
-rect m5 -34.1 -50.0 -33.5 -19.0
+rect m5 8.0 [expr {-60.0 + $shift}] 10.5 [expr {-50.0 + $shift}]
+rect m5 -34.1 [expr {-50.0 + $shift}] -32.0 [expr {-48.0 + $shift}]
+rect m5 -34.1 [expr {-50.0 + $shift}] -33.5 [expr {$vss_y + 0.3}]
 stack -33.8 $vss_y 1 5
 
 # OUTPUT
