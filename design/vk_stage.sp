@@ -6,6 +6,8 @@
 * differential pair. They are wide because at ss, 1.08 V, -20 C every 10 mV they drop comes out of
 * the inverters' overdrive: with 16u/32u inverters, 48u/96u starve devices ran 0.34 GHz slower
 * there than 64u/128u.
+* Their gates are bias lines, so fingers of 16 and 18 um cost nothing there, and half as many
+* fingers make the extracted core faster to simulate.
 XMPS SP VBI VDD VDD sg13_lv_pmos w=256u l=0.13u ng=16  ; twice the VBI diode
 XMNS SN VB VSS VSS sg13_lv_nmos w=180u l=0.13u ng=10   ; 2.8x the VB diode
 

@@ -47,12 +47,21 @@ drain junction perimeter and drain-to-gate coupling inside the cells.
 
 ## Bias nodes
 
-| net | before | after | largest neighbours after |
-|---|---|---|---|
-| VBI | 50.2 fF | 44.8 fF | VDD 14.2 (starve gate bars over the well), VSS 6.5, PS 5.6, VDDB 4.9 |
-| VB | 36.7 fF | 26.1 fF | VSS 14.8, PS 5.1 |
+"Fingers" is the redraw of commit c4c9958, where the starve devices and the control network's
+large devices have 13 to 18 um fingers. It leaves the four ring nodes within 0.03 fF of the figures
+above (16.08 to 16.71 fF).
 
-Both are small against the starve gates they drive (about 1 pF on VBI).
+| net | before | after | fingers | largest neighbours with fingers |
+|---|---|---|---|---|
+| VBI | 50.2 fF | 44.8 fF | 40.2 fF | VDD 13.2 (starve gate bars over the well), VSS 7.0, VDDB 4.1, PS 3.4 |
+| VB | 36.7 fF | 26.1 fF | 24.6 fF | VSS 14.9, PS 3.1 |
+| SP (each stage) | | 11.2 fF | 27.3 fF | VDD 21.8 |
+| SN (each stage) | | 11.2 fF | 24.2 fF | VSS 18.3 |
+
+VBI and VB are small against the starve gates they drive (about 1 pF on VBI). SP and SN grew
+because the starve devices' contacts now run half the finger (see
+doc/attempts/vk_core-layout-capacitance.md). They are the stages' own supply nodes, where the
+extra capacitance to the rail does no harm.
 
 ## Tail lines
 
