@@ -31,9 +31,18 @@ test:
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/, the drawn core built from source first
+# The configurations run side by side, so that the smaller ones fill the cores that the macro's
+# planted faults leave idle; each log is printed once all have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: layout
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	status=0; for config in $(CONFIGS); do wait -n || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 check: test signoff
 
