@@ -28,3 +28,16 @@ already misses 4.5 GHz with the drawn core (4.11 GHz). We keep the design as it 
 point at the crossing, VC for 4.0 GHz, lies far below 1.1 V and works, and trading a row of the
 specification for the project's own crossing row would be the wrong way round. The two crossing rows
 stay in signoff/pending with the figures above.
+
+## Seventh attempt: a top current that does not follow the supply
+The cause above is that the bias current at VC = 1.1 V follows the supply (7.8 mA at slow_cold,
+13.1 mA at the crossing, schematic), not that it is too large: with ideal sources stepping up with
+CLKS, the crossing keeps its carrier wherever VBI is 0.24 V above its slow_cold value at the same VB.
+A tune device in saturation behind its own low-density mirror halves the supply dependence and
+keeps a carrier at both points in steady state, but its start transient either leaves VB late (no
+valid frequency at slow_cold) or, with a fast start, latches the crossing again. Figures and the
+arrangements tried are in the control network's lean-bias note. The landed network stays as it is.
+
+The drawn core as merged (redrawn layout, extracted, tune bench) reads 0.91, 0.92, 1.65, 3.77, 4.49
+and 4.65 GHz at slow_cold for VC = 0.1 to 1.1 V, and at the crossing it still has no carrier at
+VC = 1.1 V.
