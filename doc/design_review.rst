@@ -198,8 +198,8 @@ Review of the second landing and of the plan's new sections
 -----------------------------------------------------------
 
 The second landing was run as landed and its decks, netlists and layout script were read, and the
-plan's sections on headroom, energy and the frequency lock were read against the design. Figures in
-the last column are from the runs named in the README's results table, with vk_core extracted.
+plan's sections on headroom, energy and the frequency lock were read against the design. Figures are
+from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +214,11 @@ the last column are from the runs named in the README's results table, with vk_c
      - At ss, 1.32 V, -20 C the drawn core latches up in common mode at VC = 1.1 V, and the
        crossings configuration simulated the schematic core, so it never saw the drawn one.
      - a search for VC that tries a high VC climbs to the rail
-     - RESULT_R16
+     - Not fixed yet. The cause is found: the top bias current grows by about 70% from 1.08 to
+       1.32 V because the tune device works in triode, and the latch is decided in the first
+       0.1 ns while the bias settles from rest. Every change tried that holds the crossing takes
+       the slow corners' top to 4.50 GHz or below (``doc/attempts/crossings-latch-up-drawn.md``,
+       ``doc/attempts/vk_fcn-lean-bias.md``); the crossing rows stay open.
      - The tune bench sweeps VC from 0.1 to 1.1 V in 0.2 V steps and prints dead_points and
        min_step_ghz; the project's rows ``tuning_dead_points`` and ``tuning_rising`` hold them at
        every corner and ``..._crossings`` at every crossing, all on the drawn core; the planted
@@ -227,13 +231,16 @@ the last column are from the runs named in the README's results table, with vk_c
    * - R18
      - The control network takes 9.4 pJ of the 36.8 pJ a period at typical.
      - energy margin of 9%
-     - RESULT_R18
+     - Not fixed yet. The split is measured with the redrawn core at typ: stages 10.9 pJ, latches
+       4.8, control network 7.9, buffers 6.3, start-up network and register 4.4, total 34.3 pJ.
+       A lean reference with a boost at the edge is the next step.
      - Bench ``typ`` prints the energy of each supply strap (energy_stage_pj, energy_latch_pj,
        energy_bias_pj, energy_buf_pj, energy_start_pj), fed alone through the fixture.
    * - R19
      - The 2 ns pulses run 0.3 to 1.4% below the frequency that VC was searched for on 8 ns pulses.
      - a lock calibrated on a continuous carrier leaves the offset in every pulse
-     - RESULT_R19
+     - Not fixed yet: 0.40% at typ, 0.09 to 0.10% at the slow corners, 0.34% at fast_hot and 0.56%
+       at fast_cold, so the row stands open.
      - Bench ``typ`` prints pulse_offset_pct against one 8 ns pulse at the same VC; the project's row
        ``pulse_offset`` holds it at 0.5% at every corner.
    * - R20
@@ -264,9 +271,10 @@ the last column are from the runs named in the README's results table, with vk_c
      - A 3 pJ control network settles VBI three times more slowly and undoes the chirp target.
      - phase error at fast_hot
      - The control network is budgeted at 5 pJ together with its settling.
-     - RESULT_P4
+     - Open with R18 and R19; bench ``typ`` prints vbi_settle_ns (0.34 to 0.37 ns).
    * - P5
      - The capacitance budget did not reach 4.5 GHz at slow_cold.
      - misses tuning_high
      - The redraw of R20 with fewer, wider fingers; the buffer input unchanged.
-     - Bench ``tune`` at every corner: f_hi_ghz RESULT_P5.
+     - Bench ``tune`` at every corner: f_hi_ghz 4.65 GHz at slow_cold and 4.62 GHz at slow_hot with the redrawn core, against 4.12 and
+       4.11 GHz before.

@@ -29,3 +29,21 @@ trapezoidal method kept the frequency, but the powerup deck at slow_cold stopped
 We keep method=gear with reltol=1e-4 in every bench. A whole run stays at about 40 minutes on 8
 cores, of which the model bench is the largest new part (nine 8 ns tuning pulses and four short
 pulse runs at each corner, on the extracted core).
+
+## The redrawn core and configurations side by side
+A scratch copy of the extracted ring bench with each device's fingers merged into one ran in 7.4 s
+of CPU against 19.5 s as extracted, so the number of extracted fingers, not the simulator settings,
+sets the run time of every bench on the drawn core. The redraw cut vk_core from 540 extracted
+devices to 234 (fewer, wider fingers on the ring and longer fingers on the starve devices and the
+control network), which took one ring run from 17.5 s to 13.6 s at slow_cold
+(doc/attempts/vk_core-layout-capacitance.md). `make signoff` now starts the three configurations at
+once, so that the core's and the crossings' runs use the cores that the macro's planted faults leave
+idle.
+
+The tune bench grew from two to six 8 ns pulses. The drawn core's own configuration reads one pulse
+at VC = 1.1 V instead (benches/ring.sp), which is all that its row needs.
+
+The CI run of commit f018d3e on a clean clone took 28.3 minutes and 184 CPU minutes on 8 cores
+(runs/signoff.log), against 36.8 minutes and 250 CPU minutes before. No bench was shortened and no
+simulator setting was changed, so no figure moved by a setting. A larger step limit (20 ps instead of
+5 ps) in the typ deck saved 3% and was not kept.
