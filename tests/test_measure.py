@@ -890,31 +890,28 @@ def test_typ_command_needs_the_continuous_run(typ_file, tmp_path):
     assert "pulse_offset_pct" not in result.stdout
 
 
-def test_typ_command_missing_strap(tmp_path, cw_file):
-    waves = cases.waves(typ_shots(), step=5 * PS)
-    del waves["idd_bias"]
-    path = tmp_path / "typ.txt"
-    cases.write_waves(path, waves)
-    result = run("typ", path, cw_file, "--lead", 2)
-    assert result.returncode != 0
-    assert re.search(r"error: energy_bias_pj: \S+typ.txt: column idd_bias is missing", result.stderr)
-    assert "energy_stage_pj" in result.stdout
-
-
 def test_typ_command_counts_lead_pulses_only_when_asked(typ_file, cw_file):
     figures = figures_of(run("typ", typ_file, cw_file))
     assert figures["symbols_ok"] == 19
 
 
-def test_typ_command_missing_column(tmp_path, cw_file):
+@pytest.mark.parametrize("column, failing", [("vcfi", None), ("idd_bias", "energy_bias_pj")])
+def test_typ_command_missing_column(tmp_path, cw_file, column, failing):
     waves = cases.waves(typ_shots(), step=5 * PS)
-    del waves["vcfi"]
+    del waves[column]
     path = tmp_path / "typ.txt"
     cases.write_waves(path, waves)
     result = run("typ", path, cw_file, "--lead", 2)
     assert result.returncode != 0
-    assert "column vcfi is missing" in result.stderr
-    assert result.stdout == ""
+    assert f"column {column} is missing" in result.stderr
+    if failing is None:
+        # a column that every figure needs stops the whole record
+        assert result.stdout == ""
+    else:
+        # a supply strap stops its own figure only
+        assert re.search(rf"error: {failing}: \S+typ.txt: column {column} is missing",
+                         result.stderr)
+        assert "energy_stage_pj" in result.stdout
 
 
 def test_typ_command_reports_a_figure_it_cannot_compute(tmp_path, cw_file):
