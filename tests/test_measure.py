@@ -295,6 +295,70 @@ def test_tune_sweep_garbled_point_is_no_dead_point(tmp_path):
     assert "dead_points" not in figures_of(result)
 
 
+def slope_file(folder, name, frequency, vc):
+    path = folder / name
+    shot = Shot(t0=1.0 * NS, width=8 * NS, frequency=frequency, vci=vc)
+    cases.write_waves(path, cases.waves([shot], stop=9.5 * NS, step=5 * PS,
+                                        columns=("clk", "ip", "in", "qp", "qn", "vci")))
+    return path
+
+
+@pytest.mark.parametrize("below, above, slope", [
+    ((3.97e9, 0.495), (4.03e9, 0.505), 6.0),
+    ((4.03e9, 0.495), (3.97e9, 0.505), -6.0),
+    ((3.99e9, 0.490), (4.03e9, 0.510), 2.0),
+])
+def test_tune_slope(tmp_path, below, above, slope):
+    sweep = sweep_files(tmp_path, [1.5e9, 2.5e9, 4.0e9, 4.2e9])
+    files = [slope_file(tmp_path, "tune_below.txt", *below),
+             slope_file(tmp_path, "tune_above.txt", *above)]
+    result = run("tune", *sweep, "--kvco", *files)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["kvco_ghz_per_v"] == pytest.approx(slope, abs=0.01)
+    assert figures["min_step_ghz"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_tune_slope_reads_vc_over_the_window(tmp_path):
+    # VC sags by 2 mV from 4.5 ns after t0, for the last 3.4 ns of the 6.9 ns window.
+    paths = [slope_file(tmp_path, name, frequency, 0.5)
+             for name, frequency in (("tune_below.txt", 3.97e9), ("tune_above.txt", 4.03e9))]
+    waves = measure.read_waves(paths[0])
+    waves["vci"] = waves["vci"] - 2e-3 * (waves["time"] > 5.5 * NS)
+    cases.write_waves(paths[0], waves)
+    expected = 0.06 / (2e-3 * 3.4 / 6.9)
+    figures = figures_of(run("tune", *sweep_files(tmp_path, [1.5e9, 4.2e9]), "--kvco", *paths))
+    assert figures["kvco_ghz_per_v"] == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("change", ["same_vc", "falling_vc", "no_vc", "garbled", "dead", "missing"])
+def test_tune_slope_fails(tmp_path, change):
+    below = slope_file(tmp_path, "tune_below.txt", 3.97e9, 0.495)
+    above = slope_file(tmp_path, "tune_above.txt", 4.03e9, 0.505)
+    if change == "same_vc":
+        above = slope_file(tmp_path, "tune_above.txt", 4.03e9, 0.495)
+    elif change == "falling_vc":
+        below, above = above, below
+    elif change == "no_vc":
+        above = CASES / "f4g6_8ns.txt"
+    elif change == "garbled":
+        above = CASES / "bad_time_order.txt"
+    elif change == "dead":
+        above = CASES / "ring2g8_8ns.txt"
+    else:
+        above = tmp_path / "no_such_file.txt"
+    result = run("tune", *sweep_files(tmp_path, [1.5e9, 4.2e9]), "--kvco", below, above)
+    assert result.returncode != 0
+    assert "kvco_ghz_per_v" not in result.stdout
+
+
+def test_kvco_is_for_tune_only():
+    result = run("ring", CASES / "f4g6_8ns.txt", "--kvco", CASES / "f2g8_8ns.txt",
+                 CASES / "f4g6_8ns.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("low, high, failing", [("f2g8_2ns.txt", "f4g6_8ns.txt", "f_lo_ghz"),
                                                 ("f4g6_8ns.txt", "f2g8_2ns.txt", "f_hi_ghz")])
 def test_tune_short_pulse_fails(low, high, failing):
@@ -683,6 +747,47 @@ def test_vc_step_takes_the_largest(vci, vcfi, expected):
     assert report.figures["vc_step_mv"] == pytest.approx(expected, abs=1e-6)
 
 
+def kicked_record(shots, kicks, lead=0, hold=False):
+    # Each pulse's kick ramps in over 0.1 to 0.3 ns after t0 and holds to t1, where it either
+    # drains within 0.2 ns or stays for the next pulse.
+    waves = cases.waves(shots)
+    time = waves["time"]
+    for shot, kick in zip(shots, kicks):
+        ramp = np.clip((time - shot.t0 - 0.1 * NS) / (0.2 * NS), 0.0, 1.0)
+        drain = 1.0 if hold else np.exp(-np.maximum(time - shot.t1, 0.0) / (0.2 * NS))
+        waves["vci"] = waves["vci"] + kick * ramp * drain
+    return Record(waves, VDD, lead=lead)
+
+
+@pytest.mark.parametrize("kicks, signed", [
+    ((0.4e-3, -0.7e-3, 0.1e-3), -0.7), ((-0.7e-3, 0.4e-3, 0.1e-3), -0.7),
+    ((0.9e-3, -0.7e-3, 0.1e-3), 0.9), ((-0.7e-3, 0.1e-3, 0.9e-3), 0.9),
+])
+@pytest.mark.parametrize("hold", [False, True])
+def test_vc_kick_takes_the_largest(kicks, signed, hold):
+    # VC at rest steps by 10 mV between pulses, far more than any kick, so a rest value taken
+    # anywhere but at that pulse's own edge reads wrong.
+    shots = [Shot(t0=(1.0 + 4 * index) * NS, vci=vc) for index, vc in enumerate((0.55, 0.56, 0.54))]
+    record = kicked_record(shots, kicks, hold=hold)
+    report = measure.measure_typ(record)
+    assert report.figures["vc_kick_mv"] == pytest.approx(abs(signed), abs=1e-4)
+    assert report.figures["vc_kick_signed_mv"] == pytest.approx(signed, abs=1e-4)
+
+
+def test_vc_kick_leaves_out_lead_pulses():
+    shots = [Shot(t0=(1.0 + 4 * index) * NS) for index in range(3)]
+    record = kicked_record(shots, (-2e-3, 0.3e-3, 0.5e-3), lead=1)
+    assert measure.vc_kick(record, record.measured) == pytest.approx(0.5e-3, abs=1e-7)
+
+
+def test_vc_kick_needs_the_start_of_the_edge():
+    # the record begins 20 ps before t0, with the clock already at 18% of the supply
+    shots = [Shot(t0=1.0 * NS)]
+    record = Record(cases.waves(shots, start=1.0 * NS - 20 * PS), VDD)
+    with pytest.raises(MeasureError, match="does not rise through"):
+        measure.vc_kick(record, record.pulses)
+
+
 # POWER-UP
 
 def powerup_shots(gap=30 * NS, after_offset=3.5):
@@ -818,11 +923,11 @@ def test_powerup_command(tmp_path):
 
 # TYPICAL BENCH
 
-TYP_NAMES = ["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
+TYP_NAMES = ["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
              "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "energy_stage_pj",
              "energy_latch_pj", "energy_bias_pj", "energy_buf_pj", "energy_start_pj",
              "pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
-             "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
+             "vc_kick_mv", "vc_kick_signed_mv", "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
              "step_10_deg", "step_11_deg", "step_01_deg"]
 
 
@@ -857,6 +962,7 @@ def test_typ_command(typ_file, cw_file):
     assert list(figures) == TYP_NAMES
     assert figures["symbols_ok"] == 17
     assert figures["f_ghz"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["f_err_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(expected_settling(Shot(t0=0.0)) / NS, abs=2e-3)
     assert figures["prev_dep_deg"] == pytest.approx(3.0, abs=0.05)
     assert figures["quad_deg"] == pytest.approx(-90.0, abs=0.1)
@@ -870,6 +976,7 @@ def test_typ_command(typ_file, cw_file):
     assert figures["f_cw_ghz"] == pytest.approx(4.008, abs=1e-4)
     assert figures["vbi_settle_ns"] == pytest.approx(0.08 * math.log(0.5 / 0.014), abs=2e-3)
     assert figures["vc_step_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vc_kick_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["phase_00_deg"] == pytest.approx(40.0, abs=0.3)
     assert figures["step_01_deg"] == pytest.approx(270.0, abs=0.3)
 
@@ -878,6 +985,33 @@ def test_typ_command(typ_file, cw_file):
 def test_pulse_offset_either_side(tmp_path, typ_file, continuous, offset):
     figures = figures_of(run("typ", typ_file, continuous_file(tmp_path, continuous), "--lead", 2))
     assert figures["pulse_offset_pct"] == pytest.approx(offset, abs=0.002)
+
+
+@pytest.mark.parametrize("frequency, error", [(3.9e9, 2.5), (4.1e9, 2.5), (4.06e9, 1.5),
+                                              (3.98e9, 0.5)])
+def test_frequency_error(frequency, error):
+    report = typ_report(cases.sequence(["00", "10", "11", "01"], frequency=frequency))
+    assert report.figures["f_err_pct"] == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("switch, expected", [(1.9, 4.0), (2.3, (4.2 * 0.3 + 4.0 * 6.6) / 6.9)])
+def test_continuous_carrier_read_from_2ns(tmp_path, typ_file, switch, expected):
+    # The carrier runs at 4.2 GHz up to the switch and at 4.0 GHz after it, so the window of
+    # 2.0 to 8.9 ns after t0 sees the faster part only when the switch comes after 2.0 ns.
+    path = continuous_file(tmp_path, 4.0e9)
+    waves = measure.read_waves(path)
+    since = waves["time"] - 1.0 * NS
+    cycles = 4.2e9 * np.minimum(since, switch * NS) + 4.0e9 * np.maximum(since - switch * NS, 0)
+    envelope = np.hypot(waves["ip"] - waves["in"], waves["qp"] - waves["qn"])
+    vi = envelope * np.cos(2 * np.pi * cycles)
+    vq = envelope * np.sin(2 * np.pi * cycles)
+    waves.update({"ip": 0.6 + vi / 2, "in": 0.6 - vi / 2, "qp": 0.6 + vq / 2, "qn": 0.6 - vq / 2})
+    cases.write_waves(path, waves)
+    figures = figures_of(run("typ", typ_file, path, "--lead", 2))
+    # the window's ends fall on crossings, up to a period inside 2.0 and 8.9 ns
+    assert figures["f_cw_ghz"] == pytest.approx(expected, abs=2.5e-3)
+    assert figures["pulse_offset_pct"] == pytest.approx(100 * (expected - 4.0) / expected,
+                                                        abs=0.07)
 
 
 def test_typ_command_needs_the_continuous_run(typ_file, tmp_path):
@@ -895,7 +1029,8 @@ def test_typ_command_counts_lead_pulses_only_when_asked(typ_file, cw_file):
     assert figures["symbols_ok"] == 19
 
 
-@pytest.mark.parametrize("column, failing", [("vcfi", None), ("idd_bias", "energy_bias_pj")])
+@pytest.mark.parametrize("column, failing", [("vcfi", None), ("vci", None),
+                                             ("idd_bias", "energy_bias_pj")])
 def test_typ_command_missing_column(tmp_path, cw_file, column, failing):
     waves = cases.waves(typ_shots(), step=5 * PS)
     del waves[column]
@@ -1020,3 +1155,106 @@ def test_ring_fails_without_a_carrier():
     assert result.returncode != 0
     assert "error: f_ghz:" in result.stderr
     assert run("ring", CASES / "f4g6_8ns.txt", CASES / "f2g8_8ns.txt").returncode != 0
+
+
+# SUPPLY PUSH
+
+def push_file(folder, name, frequency, vdd):
+    path = folder / name
+    shot = Shot(t0=1.0 * NS, width=8 * NS, frequency=frequency)
+    cases.write_waves(path, cases.waves([shot], stop=9.5 * NS, step=5 * PS, vdd=vdd,
+                                        columns=("clk", "ip", "in", "qp", "qn", "vdd")))
+    return path
+
+
+@pytest.mark.parametrize("own, stepped, signed", [
+    ((4.0e9, 1.2), (4.1e9, 1.3), 2.5),
+    ((4.1e9, 1.32), (4.0e9, 1.22), -100 * 0.1 / 4.1),
+    ((4.0e9, 1.08), (3.98e9, 1.18), -0.5),
+])
+def test_push(tmp_path, own, stepped, signed):
+    paths = [push_file(tmp_path, "push.txt", *own), push_file(tmp_path, "push_step.txt", *stepped)]
+    result = run("push", *paths, vdd=own[1])
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert list(figures) == ["push_pct", "push_signed_pct", "f_ghz", "f_step_ghz"]
+    assert figures["push_pct"] == pytest.approx(abs(signed), abs=1e-3)
+    assert figures["push_signed_pct"] == pytest.approx(signed, abs=1e-3)
+    assert figures["f_ghz"] == pytest.approx(own[0] / 1e9, abs=1e-4)
+    assert figures["f_step_ghz"] == pytest.approx(stepped[0] / 1e9, abs=1e-4)
+
+
+def test_push_reads_the_stepped_clock_at_its_own_supply(tmp_path):
+    own = measure.load(push_file(tmp_path, "push.txt", 4.0e9, 1.08), 1.08)
+    stepped = measure.load_at_own_supply(push_file(tmp_path, "push_step.txt", 4.0e9, 1.18))
+    assert stepped.vdd == pytest.approx(1.18)
+    assert stepped.pulses[0].t0 == pytest.approx(own.pulses[0].t0, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("not_stepped", "is not stepped"),
+    ("wrong_supply", "clock read against 1.2 V"),
+    ("no_vdd", "column vdd is missing"),
+    ("wandering_vdd", "not one supply"),
+    ("dead", "rising zero crossings"),
+    ("garbled", "does not increase"),
+    ("missing", "No such file"),
+])
+def test_push_fails(tmp_path, change, message):
+    own = push_file(tmp_path, "push.txt", 4.0e9, 1.2)
+    stepped = push_file(tmp_path, "push_step.txt", 4.1e9, 1.3)
+    if change == "not_stepped":
+        stepped = push_file(tmp_path, "push_step.txt", 4.1e9, 1.2)
+    elif change == "wrong_supply":
+        own = push_file(tmp_path, "push.txt", 4.0e9, 1.32)
+    elif change == "no_vdd":
+        stepped = CASES / "f4g6_8ns.txt"
+    elif change == "wandering_vdd":
+        waves = measure.read_waves(stepped)
+        waves["vdd"] = waves["vdd"] + 0.01 * (waves["time"] > 5 * NS)
+        cases.write_waves(stepped, waves)
+    elif change == "dead":
+        waves = measure.read_waves(CASES / "ring2g8_8ns.txt")
+        waves["vdd"] = np.full_like(waves["time"], 1.2)
+        cases.write_waves(own, waves)
+    elif change == "garbled":
+        stepped = CASES / "bad_time_order.txt"
+    else:
+        stepped = tmp_path / "no_such_file.txt"
+    result = run("push", own, stepped)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "push_pct" not in result.stdout
+
+
+# TOP OF THE RANGE UNDER MISMATCH
+
+def test_mctop_with_a_carrier():
+    result = run("mctop", CASES / "f4g6_8ns.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result) == {"dead": 0, "f_ghz": pytest.approx(4.600, abs=1e-3)}
+
+
+def test_mctop_without_a_carrier():
+    result = run("mctop", CASES / "ring2g8_8ns.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result) == {"dead": 1}
+    assert "note: no sustained carrier" in result.stdout
+
+
+@pytest.mark.parametrize("name", BROKEN_IN_FILE + ["bad_missing_column.txt", "no_such_file.txt"])
+def test_mctop_unread_record_fails(name):
+    result = run("mctop", CASES / name)
+    assert result.returncode != 0
+    assert "dead" not in figures_of(result)
+
+
+def test_mctop_needs_one_pulse(tmp_path):
+    path = tmp_path / "mctop.txt"
+    shots = [Shot(t0=1.0 * NS, width=3 * NS), Shot(t0=5.0 * NS, width=3 * NS)]
+    cases.write_waves(path, cases.waves(shots, step=5 * PS, columns=("clk", "ip", "in", "qp", "qn")))
+    result = run("mctop", path)
+    assert result.returncode != 0
+    assert "expected one" in result.stderr
+    assert result.stdout == ""
+    assert run("mctop", CASES / "f4g6_8ns.txt", CASES / "f4g6_8ns.txt").returncode != 0

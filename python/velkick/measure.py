@@ -8,11 +8,15 @@ from dataclasses import dataclass
 import numpy as np
 
 NS = 1e-9
+TARGET_FREQUENCY = 4.0e9
 SYMBOLS = ("00", "10", "11", "01")
 IDEAL_STEP = {"00": 0.0, "10": 90.0, "11": 180.0, "01": 270.0}
 
 FREQUENCY_WINDOW = (1.0 * NS, 0.1 * NS)  # after t0, before t1
-CONTINUOUS_START = 4.0 * NS  # after t0 of an 8 ns pulse, where the bias has long settled
+# The continuous run holds VC through 100 ohm, so only its bias settles. In its records at typ and
+# fast_cold the carrier moves by under 0.1% from 1.5 ns after t0 on, apart from a creep of 0.01 to
+# 0.03% per ns that lasts the whole pulse and that no later start would leave out.
+CONTINUOUS_START = 2.0 * NS  # after t0 of the 8 ns pulse
 LIVE_FRACTION = 0.5  # of the pulse's largest envelope, for a crossing to count
 SETTLED_WINDOW = (1.4 * NS, 0.1 * NS)
 PHASE_CENTRE = 1.5 * NS
@@ -26,6 +30,9 @@ IDLE_WINDOW = 10 * NS
 IDLE_GUARD = 0.2 * NS  # before the clock starts to rise
 EDGE_START = 0.10  # of vdd
 SPAN_TOLERANCE = 1e-15  # s
+SUPPLY_TOLERANCE = 1e-3  # V, spread of a record's supply column
+SMALLEST_STEP = 1e-3  # V, between the two supplies of push
+SMALLEST_VC_STEP = 0.1e-3  # V, between the two pulses of the slope
 
 
 class MeasureError(Exception):
@@ -541,6 +548,30 @@ def largest_step(record, pulses, names):
                for name in names)
 
 
+def edge_start(record, pulse):
+    level = EDGE_START * record.vdd
+    starts = crossings(record.time, record.column("clk"), level, True)
+    starts = starts[starts <= pulse.t0]
+    if starts.size == 0:
+        raise MeasureError(f"clk does not rise through {level:.4g} V before {pulse.label()}")
+    return float(starts[-1])
+
+
+def vc_kick(record, pulses, name="vci"):
+    """Largest signed excursion of VC during a pulse from its value as that pulse's edge starts."""
+    values = record.column(name)
+    worst = 0.0
+    for pulse in pulses:
+        rest = float(record.sample(values, edge_start(record, pulse), f"{name} before {pulse.label()}"))
+        record.check_span(pulse.t0, pulse.t1, f"{name} during {pulse.label()}")
+        inside = (record.time > pulse.t0) & (record.time < pulse.t1)
+        trace = np.concatenate((values[inside], np.interp([pulse.t0, pulse.t1], record.time, values)))
+        largest = trace[np.argmax(np.abs(trace - rest))] - rest
+        if abs(largest) > abs(worst):
+            worst = float(largest)
+    return worst
+
+
 def idle_window(record):
     pulses = record.pulses
     if len(pulses) < 2:
@@ -618,6 +649,10 @@ def mean_frequency(record, pulses):
     return float(np.mean([carrier_frequency(record, pulse) for pulse in pulses])) / 1e9
 
 
+def frequency_error(frequency_ghz):
+    return 100 * abs(1e9 * frequency_ghz - TARGET_FREQUENCY) / TARGET_FREQUENCY
+
+
 # supply straps of the macro, by block
 STRAPS = ("stage", "latch", "bias", "buf", "start")
 
@@ -653,6 +688,7 @@ def measure_typ(record, continuous=None):
     report.add("quad_deg", lambda: circular_mean(quadrature_offsets(record, pulses)))
     report.add("quad_err_deg", lambda: quadrature_error(record, pulses))
     report.add("f_ghz", lambda: mean_frequency(record, pulses))
+    report.add("f_err_pct", lambda: frequency_error(mean_frequency(record, pulses)))
     report.add("settle_ns", lambda: max(settling_time(record, pulse) for pulse in pulses) / NS)
     report.add("prev_dep_deg", lambda: preceding_symbol_spread(record, pulses))
     report.add("off_ns", turn_off)
@@ -672,11 +708,14 @@ def measure_typ(record, continuous=None):
                    lambda node=node: max(node_settling(record, pulse, node)
                                          for pulse in pulses) / NS)
     report.add("vc_step_mv", lambda: 1e3 * largest_step(record, pulses, ("vci", "vcfi")))
+    report.add("vc_kick_mv", lambda: 1e3 * abs(vc_kick(record, pulses)))
+    report.add("vc_kick_signed_mv", lambda: 1e3 * vc_kick(record, pulses))
 
-    report.order(["symbols_ok", "f_ghz", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
+    report.order(["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
                   "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj"]
                  + [f"energy_{strap}_pj" for strap in STRAPS]
-                 + ["pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv"]
+                 + ["pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
+                    "vc_kick_mv", "vc_kick_signed_mv"]
                  + PHASE_NAMES)
     return report
 
@@ -705,7 +744,29 @@ def point_name(record, index):
     return f"f_{match.group(1)}_ghz" if match else f"f_point{index + 1}_ghz"
 
 
-def measure_tune(records):
+def window_mean(record, pulse, name):
+    start = pulse.t0 + FREQUENCY_WINDOW[0]
+    stop = pulse.t1 - FREQUENCY_WINDOW[1]
+    return record.integral(name, start, stop, f"{name} of {pulse.label()}") / (stop - start)
+
+
+def tuning_slope(below, above):
+    """Carrier change over VC change between two single pulses, in GHz/V."""
+    frequencies = []
+    voltages = []
+    for record in (below, above):
+        record.require("vci")
+        pulse = only_pulse(record)
+        frequencies.append(carrier_frequency(record, pulse))
+        voltages.append(window_mean(record, pulse, "vci"))
+    step = voltages[1] - voltages[0]
+    if step < SMALLEST_VC_STEP:
+        raise MeasureError(f"VC rises by {1e3 * step:.4g} mV from {below.source} to {above.source}, "
+                           f"less than {1e3 * SMALLEST_VC_STEP:.4g} mV")
+    return (frequencies[1] - frequencies[0]) / step / 1e9
+
+
+def measure_tune(records, slope=None):
     """Figures of a tuning sweep, its records in rising VC; the ends give f_lo and f_hi."""
     if len(records) < 2:
         raise MeasureError(f"a tuning sweep needs two points or more, got {len(records)}")
@@ -745,6 +806,8 @@ def measure_tune(records):
 
     report.add("dead_points", dead_points)
     report.add("min_step_ghz", smallest_step)
+    if slope is not None:
+        report.add("kvco_ghz_per_v", lambda: tuning_slope(*slope))
     report.notes.extend(f"no sustained carrier, {line}" for line in dead)
     return report
 
@@ -753,6 +816,57 @@ def measure_ring(record):
     report = Report()
     report.add("f_ghz", lambda: carrier_frequency(record, only_pulse(record)) / 1e9)
     report.add("quad_err_deg", lambda: quadrature_error(record, [only_pulse(record)]))
+    return report
+
+
+def supply_of(record):
+    values = record.column("vdd")
+    if np.ptp(values) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"{record.source}: vdd spans {values.min():.4g} to {values.max():.4g} V, "
+                           "not one supply")
+    return float(np.mean(values))
+
+
+def measure_push(own, stepped):
+    """Carrier change of one pulse when the supply steps, in percent of the corner's own."""
+    report = Report()
+    frequencies = []
+    try:
+        supplies = [supply_of(record) for record in (own, stepped)]
+        for record, supply in zip((own, stepped), supplies):
+            if abs(supply - record.vdd) > SUPPLY_TOLERANCE:
+                raise MeasureError(f"{record.source}: vdd column holds {supply:.4g} V, "
+                                   f"clock read against {record.vdd:.4g} V")
+        if abs(supplies[1] - supplies[0]) < SMALLEST_STEP:
+            raise MeasureError(f"{stepped.source}: supply {supplies[1]:.4g} V is not stepped from "
+                               f"{supplies[0]:.4g} V")
+        frequencies = [carrier_frequency(record, only_pulse(record)) for record in (own, stepped)]
+    except MeasureError as error:
+        for name in ("push_pct", "push_signed_pct", "f_ghz", "f_step_ghz"):
+            report.fail(name, error)
+        return report
+
+    change = 100 * (frequencies[1] - frequencies[0]) / frequencies[0]
+    report.add("push_pct", lambda: abs(change))
+    report.add("push_signed_pct", lambda: change)
+    report.add("f_ghz", lambda: frequencies[0] / 1e9)
+    report.add("f_step_ghz", lambda: frequencies[1] / 1e9)
+    return report
+
+
+def measure_mctop(record):
+    """Whether one pulse at the top of the tuning range holds a sustained carrier."""
+    report = Report()
+    try:
+        frequency = carrier_frequency(record, only_pulse(record))
+    except NoCarrier as error:
+        report.add("dead", lambda: 1)
+        report.notes.append(f"no sustained carrier, {record.source}: {error}")
+    except MeasureError as error:
+        report.fail("dead", error)
+    else:
+        report.add("dead", lambda: 0)
+        report.add("f_ghz", lambda: frequency / 1e9)
     return report
 
 
@@ -808,6 +922,15 @@ def load(path, vdd, lead=0, open_last=False, after=None):
                   source=str(path))
 
 
+def load_at_own_supply(path, lead=0, open_last=False, after=None):
+    """A record whose clock is read against the mean of its own vdd column."""
+    waves = read_waves(path)
+    if "vdd" not in waves:
+        raise MeasureError(f"{path}: column vdd is missing")
+    return Record(waves, float(np.mean(waves["vdd"])), lead=lead, open_last=open_last,
+                  after=after, source=str(path))
+
+
 UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -838,7 +961,7 @@ def supply_voltage(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="velkick.measure",
                                      description="Figures of a Velkick bench run from its waves.")
-    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup"))
+    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup", "push", "mctop"))
     parser.add_argument("files", nargs="+")
     parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
     parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
@@ -846,13 +969,18 @@ def main(argv=None):
                         help="drop a last pulse that the record cuts off before clk falls")
     parser.add_argument("--after", type=time_value,
                         help="leave out pulses that rise before this time (for example 6n)")
+    parser.add_argument("--kvco", nargs=2, metavar=("BELOW", "ABOVE"),
+                        help="tune: two single pulses a few mV either side of the VC for 4.0 GHz")
     arguments = parser.parse_args(argv)
 
-    counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1)}
+    counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1),
+              "push": (2, 2), "mctop": (1, 1)}
     least, most = counts[arguments.bench]
     if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
         wanted = f"{least} or more" if most is None else str(least)
         parser.error(f"{arguments.bench} takes {wanted} wave files, got {len(arguments.files)}")
+    if arguments.kvco and arguments.bench != "tune":
+        parser.error("--kvco is for the tune bench only")
 
     try:
         vdd = supply_voltage(arguments.vdd)
@@ -860,15 +988,27 @@ def main(argv=None):
         options = [(arguments.lead, arguments.open_last, arguments.after)] * len(arguments.files)
         if arguments.bench == "typ":
             options[1] = (0, False, None)
-        records = [load(path, vdd, *option) for path, option in zip(arguments.files, options)]
+        if arguments.bench == "push":
+            # the second pulse runs at the stepped supply, which its own record holds
+            records = [load(arguments.files[0], vdd, *options[0]),
+                       load_at_own_supply(arguments.files[1], *options[1])]
+        else:
+            records = [load(path, vdd, *option) for path, option in zip(arguments.files, options)]
         if arguments.bench == "typ":
             report = measure_typ(*records)
         elif arguments.bench == "mc":
             report = measure_mc(records[0])
         elif arguments.bench == "tune":
-            report = measure_tune(records)
+            slope = None
+            if arguments.kvco:
+                slope = [load(path, vdd, *options[0]) for path in arguments.kvco]
+            report = measure_tune(records, slope)
         elif arguments.bench == "ring":
             report = measure_ring(records[0])
+        elif arguments.bench == "push":
+            report = measure_push(*records)
+        elif arguments.bench == "mctop":
+            report = measure_mctop(records[0])
         else:
             report = measure_powerup(records[0])
     except MeasureError as error:

@@ -167,6 +167,7 @@ def waves(shots, start=0.0, stop=None, step=1 * PS, vdd=1.2, idle_idd=5e-6,
         "vb": bias(time, shots, 0.0, 0.5, "vb_tau"),
         "vci": held(time, shots, "vci"),
         "vcfi": held(time, shots, "vcfi"),
+        "vdd": np.full_like(time, vdd),
     }
     if columns is not None:
         result = {name: result[name] for name in ["time"] + list(columns)}

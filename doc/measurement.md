@@ -19,6 +19,7 @@ first column must be `time` in seconds. Columns are found by name, never by posi
 | idd | current drawn by the macro from its VDD pin, positive when drawn | A |
 | vbi, vb | bias nodes | V |
 | vci, vcfi | VC and VCF inside the macro, after decoupling | V |
+| vdd | supply of the macro (push records) | V |
 
 We never assume a uniform time step. Signals are interpolated linearly wherever a figure needs a
 value between samples, and integrals use the trapezoid rule on the samples as saved. Searches run
@@ -94,7 +95,10 @@ of a set of angles is the smallest arc that holds all of them.
 | amp_min_mv | smallest amplitude over vI, vQ and every measured pulse |
 | energy_pj | integral of vdd times idd over the clock periods of the measured pulses, per period |
 | vbi_settle_ns, vb_settle_ns | largest time after t0 at which the node is last outside 2% of its value at t1 - 0.1 ns |
+| f_err_pct | magnitude of f_ghz less 4.0 GHz, in percent of 4.0 GHz |
+| pulse_offset_pct | magnitude of f_ghz less the continuous carrier f_cw_ghz, in percent of the latter |
 | vc_step_mv | largest change of vci or vcfi between consecutive measured pulses, sampled at t0 |
+| vc_kick_mv | largest magnitude over the measured pulses of vci between t0 and t1 less vci at the start of that pulse's edge; vc_kick_signed_mv keeps its sign |
 | phase_XX_deg | circular mean phase of symbol XX |
 | step_XX_deg | ideal step of XX plus its error, so that 01 reads near 270 and not near -90 |
 
@@ -104,6 +108,13 @@ been measured after each of the four symbols, or the figure is an error. With tw
 
 Each clock period for the energy starts at a measured t0 and ends at the next t0. The last one ends
 at its t0 plus the mean clock period of the record, and the record must reach that far.
+
+The start of an edge is the last rising crossing of `clk` through 10% of the supply before t0. VC
+at rest is read there, because the edge moves charge into VC before t0.
+
+The continuous carrier comes from the second record of typ, one 8 ns pulse at the VC that the
+search found, with VC fed through 100 ohm so that the edge does not kick it. Its frequency is read
+as above but from t0 + 2.0 ns, where the bias has settled.
 
 ## Power-up figures
 
@@ -121,6 +132,20 @@ at its t0 plus the mean clock period of the record, and the record must reach th
   `b0` and `b1`.
 
 
+## Tuning, supply and mismatch figures
+
+- kvco_ghz_per_v comes from two 8 ns pulses 5 mV either side of the VC for 4.0 GHz. It is the
+  difference of their carrier frequencies over the difference of their mean vci over the same
+  frequency windows. VC must rise by at least 0.1 mV from the first record to the second.
+- push_pct is the magnitude of the change of the carrier of one 8 ns pulse when the supply steps
+  100 mV towards 1.2 V (1.2 V steps up), in percent of the carrier at the corner's own supply, and
+  push_signed_pct keeps its sign. Each record holds its supply in a `vdd` column, which must be
+  constant within 1 mV. The clock of the stepped record is read against its own supply, and the
+  first must match the corner's.
+- dead is 1 when the one 8 ns pulse of mctop holds no sustained carrier by the rules of the carrier
+  frequency, and 0 otherwise, with f_ghz. A record that cannot be read is an error and never a 0.
+
+
 ## Command line
 
 Run from the project root with `PYTHONPATH=python`:
@@ -128,8 +153,10 @@ Run from the project root with `PYTHONPATH=python`:
 ```
 python3 -m velkick.measure typ FILE [--vdd V] [--lead N]
 python3 -m velkick.measure mc FILE [--vdd V] [--lead N]
-python3 -m velkick.measure tune FILE_LO FILE_HI [--vdd V]
+python3 -m velkick.measure tune FILE_LO ... FILE_HI [--kvco FILE_BELOW FILE_ABOVE] [--vdd V]
 python3 -m velkick.measure powerup FILE [--vdd V] [--lead N] [--after T]
+python3 -m velkick.measure push FILE FILE_STEPPED [--vdd V]
+python3 -m velkick.measure mctop FILE [--vdd V]
 ```
 
 Every bench also accepts `--open-last` and `--after`. The supply voltage comes from `--vdd`, or
@@ -140,10 +167,12 @@ then non-zero. Figures that could be computed are still printed, for diagnosis.
 
 | bench | figures |
 |---|---|
-| typ | symbols_ok, f_ghz, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, vbi_settle_ns, vb_settle_ns, vc_step_mv, phase and step of each symbol |
+| typ | symbols_ok, f_ghz, f_err_pct, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, pulse_offset_pct, f_cw_ghz, vbi_settle_ns, vb_settle_ns, vc_step_mv, vc_kick_mv, vc_kick_signed_mv, phase and step of each symbol |
 | mc | phase_err_deg, phase and step of each symbol, symbols_ok, f_ghz |
-| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file, and quad_err_deg, the larger of the two pulses' quadrature errors |
+| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file, and quad_err_deg, the larger of the two pulses' quadrature errors; kvco_ghz_per_v with `--kvco` |
 | powerup | first_settle_ns, idle_ua, idle_out_mv, idle_phase_dev_deg |
+| push | push_pct, push_signed_pct, f_ghz, f_step_ghz |
+| mctop | dead, and f_ghz when there is a carrier |
 
 ## Tests
 
