@@ -1,6 +1,6 @@
 * fixture: the macro with its bench sources and loads
 .include ../design/velkick.sp
-.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n
+.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -19,7 +19,7 @@ RB0 b0s b0 100
 RB1 b1s b1 100
 RRST rsts rstn 100
 VVC vcs 0 {vcset}
-RVC vcs vc 10k
+RVC vcs vc {rvc}
 VVCF vcfs 0 {vcf}
 RVCF vcfs vcf 10k
 VVDT vdts 0 {vdt}

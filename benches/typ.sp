@@ -39,9 +39,12 @@ set wr_vecnames
 wrdata typ.txt clk b0 b1 ip in qp qn idd idd_stage idd_latch idd_bias idd_start idd_buf vbi vb vci vcfi
 
 * CONTINUOUS CARRIER
-* one 8 ns pulse at the same VC, whose late part the pulses are held against
+* One 8 ns pulse at the same VC, whose late part the pulses are held against. VC is fed through
+* 100 ohm here, because the edge's kicks on the 10 kohm source would still be moving the carrier
+* at the end of the pulse.
 destroy all
 alterparam tune = 1
+alterparam rvc = 100
 reset
 tran 2p 9.5n 0 5p
 let clk = v(clk)
