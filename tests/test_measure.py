@@ -923,12 +923,12 @@ def test_powerup_command(tmp_path):
 
 # TYPICAL BENCH
 
-TYP_NAMES = ["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
-             "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "energy_stage_pj",
+TYP_NAMES = ["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg",
+             "quad_deg", "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj", "energy_stage_pj",
              "energy_latch_pj", "energy_bias_pj", "energy_buf_pj", "energy_start_pj",
              "pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
-             "vc_kick_mv", "vc_kick_signed_mv", "phase_00_deg", "phase_10_deg", "phase_11_deg", "phase_01_deg",
-             "step_10_deg", "step_11_deg", "step_01_deg"]
+             "vc_kick_mv", "vc_kick_signed_mv", "phase_00_deg", "phase_10_deg", "phase_11_deg",
+             "phase_01_deg", "step_10_deg", "step_11_deg", "step_01_deg"]
 
 
 @pytest.fixture(scope="module")
@@ -1252,7 +1252,8 @@ def test_mctop_unread_record_fails(name):
 def test_mctop_needs_one_pulse(tmp_path):
     path = tmp_path / "mctop.txt"
     shots = [Shot(t0=1.0 * NS, width=3 * NS), Shot(t0=5.0 * NS, width=3 * NS)]
-    cases.write_waves(path, cases.waves(shots, step=5 * PS, columns=("clk", "ip", "in", "qp", "qn")))
+    cases.write_waves(path, cases.waves(shots, step=5 * PS,
+                                        columns=("clk", "ip", "in", "qp", "qn")))
     result = run("mctop", path)
     assert result.returncode != 0
     assert "expected one" in result.stderr

@@ -562,10 +562,12 @@ def vc_kick(record, pulses, name="vci"):
     values = record.column(name)
     worst = 0.0
     for pulse in pulses:
-        rest = float(record.sample(values, edge_start(record, pulse), f"{name} before {pulse.label()}"))
+        rest = float(record.sample(values, edge_start(record, pulse),
+                                   f"{name} before {pulse.label()}"))
         record.check_span(pulse.t0, pulse.t1, f"{name} during {pulse.label()}")
         inside = (record.time > pulse.t0) & (record.time < pulse.t1)
-        trace = np.concatenate((values[inside], np.interp([pulse.t0, pulse.t1], record.time, values)))
+        ends = np.interp([pulse.t0, pulse.t1], record.time, values)
+        trace = np.concatenate((values[inside], ends))
         largest = trace[np.argmax(np.abs(trace - rest))] - rest
         if abs(largest) > abs(worst):
             worst = float(largest)
@@ -711,8 +713,8 @@ def measure_typ(record, continuous=None):
     report.add("vc_kick_mv", lambda: 1e3 * abs(vc_kick(record, pulses)))
     report.add("vc_kick_signed_mv", lambda: 1e3 * vc_kick(record, pulses))
 
-    report.order(["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg", "quad_deg",
-                  "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj"]
+    report.order(["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg",
+                  "quad_deg", "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj"]
                  + [f"energy_{strap}_pj" for strap in STRAPS]
                  + ["pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
                     "vc_kick_mv", "vc_kick_signed_mv"]
@@ -761,8 +763,8 @@ def tuning_slope(below, above):
         voltages.append(window_mean(record, pulse, "vci"))
     step = voltages[1] - voltages[0]
     if step < SMALLEST_VC_STEP:
-        raise MeasureError(f"VC rises by {1e3 * step:.4g} mV from {below.source} to {above.source}, "
-                           f"less than {1e3 * SMALLEST_VC_STEP:.4g} mV")
+        raise MeasureError(f"VC rises by {1e3 * step:.4g} mV from {below.source} to "
+                           f"{above.source}, less than {1e3 * SMALLEST_VC_STEP:.4g} mV")
     return (frequencies[1] - frequencies[0]) / step / 1e9
 
 
@@ -822,8 +824,8 @@ def measure_ring(record):
 def supply_of(record):
     values = record.column("vdd")
     if np.ptp(values) > SUPPLY_TOLERANCE:
-        raise MeasureError(f"{record.source}: vdd spans {values.min():.4g} to {values.max():.4g} V, "
-                           "not one supply")
+        raise MeasureError(f"{record.source}: vdd spans {values.min():.4g} to "
+                           f"{values.max():.4g} V, not one supply")
     return float(np.mean(values))
 
 
