@@ -1,4 +1,4 @@
-* typ: VC search, two lead-in pulses of 00, the 17-symbol de Bruijn QPSK sequence, then one 8 ns pulse
+* typ: VC search, two lead-in pulses of 00, the 17-symbol de Bruijn QPSK sequence, then 8 ns pulses for the continuous carrier and the tuning slope
 .include fixture.sp
 .include vcsearch.sp
 
@@ -54,5 +54,30 @@ let qp = v(qp)
 let qn = v(qn)
 linearize clk ip in qp qn
 wrdata typ_cw.txt clk ip in qp qn
+
+* SLOPE AT 4.0 GHZ
+* The two pulses sit 5 mV either side of the VC that the search found. At typical they differ by
+* about 150 MHz, against the 0.1 MHz or so to which a frequency reading repeats, and over 60 mV
+* around that VC the slope moves by under 1%. The measure code takes VC inside the macro over the
+* frequency window, because each edge kicks it up by a few mV through the bench's 10 kohm.
+alterparam rvc = 10k
+set offset = -0.005
+foreach side below above
+  destroy all
+  let vcslope = $vcfound + ($offset)
+  set vcslope = "$&vcslope"
+  alterparam vcset = $vcslope
+  reset
+  tran 2p 9.5n 0 5p
+  let clk = v(clk)
+  let ip = v(ip)
+  let in = v(in)
+  let qp = v(qp)
+  let qn = v(qn)
+  let vci = v(vc)
+  linearize clk ip in qp qn vci
+  wrdata typ_{$side}.txt clk ip in qp qn vci
+  set offset = 0.005
+end
 .endc
 .end

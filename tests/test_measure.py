@@ -308,35 +308,32 @@ def slope_file(folder, name, frequency, vc):
     ((4.03e9, 0.495), (3.97e9, 0.505), -6.0),
     ((3.99e9, 0.490), (4.03e9, 0.510), 2.0),
 ])
-def test_tune_slope(tmp_path, below, above, slope):
-    sweep = sweep_files(tmp_path, [1.5e9, 2.5e9, 4.0e9, 4.2e9])
-    files = [slope_file(tmp_path, "tune_below.txt", *below),
-             slope_file(tmp_path, "tune_above.txt", *above)]
-    result = run("tune", *sweep, "--kvco", *files)
+def test_typ_slope(tmp_path, typ_file, cw_file, below, above, slope):
+    files = [slope_file(tmp_path, "typ_below.txt", *below),
+             slope_file(tmp_path, "typ_above.txt", *above)]
+    result = run("typ", typ_file, cw_file, "--lead", 2, "--kvco", *files)
     assert result.returncode == 0, result.stderr
-    figures = figures_of(result)
-    assert figures["kvco_ghz_per_v"] == pytest.approx(slope, abs=0.01)
-    assert figures["min_step_ghz"] == pytest.approx(0.2, abs=1e-3)
+    assert figures_of(result)["kvco_ghz_per_v"] == pytest.approx(slope, abs=0.01)
 
 
-def test_tune_slope_reads_vc_over_the_window(tmp_path):
+def test_typ_slope_reads_vc_over_the_window(tmp_path, typ_file, cw_file):
     # VC sags by 2 mV from 4.5 ns after t0, for the last 3.4 ns of the 6.9 ns window.
     paths = [slope_file(tmp_path, name, frequency, 0.5)
-             for name, frequency in (("tune_below.txt", 3.97e9), ("tune_above.txt", 4.03e9))]
+             for name, frequency in (("typ_below.txt", 3.97e9), ("typ_above.txt", 4.03e9))]
     waves = measure.read_waves(paths[0])
     waves["vci"] = waves["vci"] - 2e-3 * (waves["time"] > 5.5 * NS)
     cases.write_waves(paths[0], waves)
     expected = 0.06 / (2e-3 * 3.4 / 6.9)
-    figures = figures_of(run("tune", *sweep_files(tmp_path, [1.5e9, 4.2e9]), "--kvco", *paths))
+    figures = figures_of(run("typ", typ_file, cw_file, "--lead", 2, "--kvco", *paths))
     assert figures["kvco_ghz_per_v"] == pytest.approx(expected, rel=0.005)
 
 
 @pytest.mark.parametrize("change", ["same_vc", "falling_vc", "no_vc", "garbled", "dead", "missing"])
-def test_tune_slope_fails(tmp_path, change):
-    below = slope_file(tmp_path, "tune_below.txt", 3.97e9, 0.495)
-    above = slope_file(tmp_path, "tune_above.txt", 4.03e9, 0.505)
+def test_typ_slope_fails(tmp_path, typ_file, cw_file, change):
+    below = slope_file(tmp_path, "typ_below.txt", 3.97e9, 0.495)
+    above = slope_file(tmp_path, "typ_above.txt", 4.03e9, 0.505)
     if change == "same_vc":
-        above = slope_file(tmp_path, "tune_above.txt", 4.03e9, 0.495)
+        above = slope_file(tmp_path, "typ_above.txt", 4.03e9, 0.495)
     elif change == "falling_vc":
         below, above = above, below
     elif change == "no_vc":
@@ -347,14 +344,14 @@ def test_tune_slope_fails(tmp_path, change):
         above = CASES / "ring2g8_8ns.txt"
     else:
         above = tmp_path / "no_such_file.txt"
-    result = run("tune", *sweep_files(tmp_path, [1.5e9, 4.2e9]), "--kvco", below, above)
+    result = run("typ", typ_file, cw_file, "--lead", 2, "--kvco", below, above)
     assert result.returncode != 0
     assert "kvco_ghz_per_v" not in result.stdout
 
 
-def test_kvco_is_for_tune_only():
-    result = run("ring", CASES / "f4g6_8ns.txt", "--kvco", CASES / "f2g8_8ns.txt",
-                 CASES / "f4g6_8ns.txt")
+def test_kvco_is_for_typ_only(tmp_path):
+    sweep = sweep_files(tmp_path, [1.5e9, 4.2e9])
+    result = run("tune", *sweep, "--kvco", CASES / "f2g8_8ns.txt", CASES / "f4g6_8ns.txt")
     assert result.returncode != 0
     assert result.stdout == ""
 

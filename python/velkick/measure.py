@@ -665,7 +665,7 @@ def pulse_offset(record, pulses, continuous):
     return 100 * abs(1e9 * mean_frequency(record, pulses) - steady) / steady
 
 
-def measure_typ(record, continuous=None):
+def measure_typ(record, continuous=None, slope=None):
     record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "idd", "vbi", "vb", "vci", "vcfi")
     pulses = record.measured
     report = Report()
@@ -712,12 +712,14 @@ def measure_typ(record, continuous=None):
     report.add("vc_step_mv", lambda: 1e3 * largest_step(record, pulses, ("vci", "vcfi")))
     report.add("vc_kick_mv", lambda: 1e3 * abs(vc_kick(record, pulses)))
     report.add("vc_kick_signed_mv", lambda: 1e3 * vc_kick(record, pulses))
+    if slope is not None:
+        report.add("kvco_ghz_per_v", lambda: tuning_slope(*slope))
 
     report.order(["symbols_ok", "f_ghz", "f_err_pct", "settle_ns", "phase_err_deg", "prev_dep_deg",
                   "quad_deg", "quad_err_deg", "off_ns", "amp_min_mv", "energy_pj"]
                  + [f"energy_{strap}_pj" for strap in STRAPS]
                  + ["pulse_offset_pct", "f_cw_ghz", "vbi_settle_ns", "vb_settle_ns", "vc_step_mv",
-                    "vc_kick_mv", "vc_kick_signed_mv"]
+                    "vc_kick_mv", "vc_kick_signed_mv", "kvco_ghz_per_v"]
                  + PHASE_NAMES)
     return report
 
@@ -768,7 +770,7 @@ def tuning_slope(below, above):
     return (frequencies[1] - frequencies[0]) / step / 1e9
 
 
-def measure_tune(records, slope=None):
+def measure_tune(records):
     """Figures of a tuning sweep, its records in rising VC; the ends give f_lo and f_hi."""
     if len(records) < 2:
         raise MeasureError(f"a tuning sweep needs two points or more, got {len(records)}")
@@ -808,8 +810,6 @@ def measure_tune(records, slope=None):
 
     report.add("dead_points", dead_points)
     report.add("min_step_ghz", smallest_step)
-    if slope is not None:
-        report.add("kvco_ghz_per_v", lambda: tuning_slope(*slope))
     report.notes.extend(f"no sustained carrier, {line}" for line in dead)
     return report
 
@@ -972,7 +972,7 @@ def main(argv=None):
     parser.add_argument("--after", type=time_value,
                         help="leave out pulses that rise before this time (for example 6n)")
     parser.add_argument("--kvco", nargs=2, metavar=("BELOW", "ABOVE"),
-                        help="tune: two single pulses a few mV either side of the VC for 4.0 GHz")
+                        help="typ: two single pulses a few mV either side of the VC for 4.0 GHz")
     arguments = parser.parse_args(argv)
 
     counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1),
@@ -981,8 +981,8 @@ def main(argv=None):
     if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
         wanted = f"{least} or more" if most is None else str(least)
         parser.error(f"{arguments.bench} takes {wanted} wave files, got {len(arguments.files)}")
-    if arguments.kvco and arguments.bench != "tune":
-        parser.error("--kvco is for the tune bench only")
+    if arguments.kvco and arguments.bench != "typ":
+        parser.error("--kvco is for the typ bench only")
 
     try:
         vdd = supply_voltage(arguments.vdd)
@@ -997,14 +997,14 @@ def main(argv=None):
         else:
             records = [load(path, vdd, *option) for path, option in zip(arguments.files, options)]
         if arguments.bench == "typ":
-            report = measure_typ(*records)
+            slope = None
+            if arguments.kvco:
+                slope = [load(path, vdd) for path in arguments.kvco]
+            report = measure_typ(*records, slope=slope)
         elif arguments.bench == "mc":
             report = measure_mc(records[0])
         elif arguments.bench == "tune":
-            slope = None
-            if arguments.kvco:
-                slope = [load(path, vdd, *options[0]) for path in arguments.kvco]
-            report = measure_tune(records, slope)
+            report = measure_tune(records)
         elif arguments.bench == "ring":
             report = measure_ring(records[0])
         elif arguments.bench == "push":

@@ -134,7 +134,8 @@ as above but from t0 + 2.0 ns, where the bias has settled.
 
 ## Tuning, supply and mismatch figures
 
-- kvco_ghz_per_v comes from two 8 ns pulses 5 mV either side of the VC for 4.0 GHz. It is the
+- kvco_ghz_per_v comes from two 8 ns pulses 5 mV either side of the VC for 4.0 GHz, which the typ
+  bench runs after its search. It is the
   difference of their carrier frequencies over the difference of their mean vci over the same
   frequency windows. VC must rise by at least 0.1 mV from the first record to the second.
 - push_pct is the magnitude of the change of the carrier of one 8 ns pulse when the supply steps
@@ -151,9 +152,9 @@ as above but from t0 + 2.0 ns, where the bias has settled.
 Run from the project root with `PYTHONPATH=python`:
 
 ```
-python3 -m velkick.measure typ FILE [--vdd V] [--lead N]
+python3 -m velkick.measure typ FILE FILE_CONTINUOUS [--kvco FILE_BELOW FILE_ABOVE] [--vdd V] [--lead N]
 python3 -m velkick.measure mc FILE [--vdd V] [--lead N]
-python3 -m velkick.measure tune FILE_LO ... FILE_HI [--kvco FILE_BELOW FILE_ABOVE] [--vdd V]
+python3 -m velkick.measure tune FILE_LO ... FILE_HI [--vdd V]
 python3 -m velkick.measure powerup FILE [--vdd V] [--lead N] [--after T]
 python3 -m velkick.measure push FILE FILE_STEPPED [--vdd V]
 python3 -m velkick.measure mctop FILE [--vdd V]
@@ -167,9 +168,9 @@ then non-zero. Figures that could be computed are still printed, for diagnosis.
 
 | bench | figures |
 |---|---|
-| typ | symbols_ok, f_ghz, f_err_pct, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, pulse_offset_pct, f_cw_ghz, vbi_settle_ns, vb_settle_ns, vc_step_mv, vc_kick_mv, vc_kick_signed_mv, phase and step of each symbol |
+| typ | symbols_ok, f_ghz, f_err_pct, settle_ns, phase_err_deg, prev_dep_deg, quad_deg, quad_err_deg, off_ns, amp_min_mv, energy_pj, pulse_offset_pct, f_cw_ghz, vbi_settle_ns, vb_settle_ns, vc_step_mv, vc_kick_mv, vc_kick_signed_mv, kvco_ghz_per_v with `--kvco`, phase and step of each symbol |
 | mc | phase_err_deg, phase and step of each symbol, symbols_ok, f_ghz |
-| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file, and quad_err_deg, the larger of the two pulses' quadrature errors; kvco_ghz_per_v with `--kvco` |
+| tune | f_lo_ghz and f_hi_ghz, each from the one pulse in its file, and quad_err_deg, the larger of the two pulses' quadrature errors |
 | powerup | first_settle_ns, idle_ua, idle_out_mv, idle_phase_dev_deg |
 | push | push_pct, push_signed_pct, f_ghz, f_step_ghz |
 | mctop | dead, and f_ghz when there is a carrier |
