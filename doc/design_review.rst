@@ -278,3 +278,58 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
      - The redraw of R20 with fewer, wider fingers; the buffer input unchanged.
      - Bench ``tune`` at every corner: f_hi_ghz 4.65 GHz at slow_cold and 4.62 GHz at slow_hot with the redrawn core, against 4.12 and
        4.11 GHz before.
+
+Review of the third landing
+---------------------------
+
+The redrawn core was run as landed (commit 62264f3) and the tune path was read as a frequency lock
+would use it: the VC search, the charge that each pulse puts on VC, the carrier against the supply
+and the tuning gain, and the top of the range under mismatch. Figures are from that review's runs
+with vk_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Eight bisection steps leave a 3.9 mV interval, and the curve rises 15 GHz/V there, so the
+       pulses run at 3.952 GHz at typ and 3.941 GHz at fast_cold.
+     - every figure is taken up to 1.5% from 4.0 GHz
+     - The search keeps the frequency of each trial and ends with a secant step between the ends
+       of its last bracket. The rest of the error is the pulses running below the search's 8 ns
+       reading, which stays open with R19.
+     - Bench ``typ`` prints f_err_pct, held at 0.2% by the project's row ``carrier_error``.
+   * - R22
+     - Each pulse kicks VC inside the macro by 3.7 to 7.1 mV, so a continuous carrier at the same
+       pin voltage runs 0.35 to 2.2% below the pulses.
+     - a lock calibrated on a continuous carrier misses its budget three to four times
+     - Not fixed yet. A saturated tune device of a quarter of the gate area cut the kick to a third
+       in scratch runs, which is not enough (``doc/attempts/vk_fcn-tune-path.md``).
+     - Bench ``typ`` prints vc_kick_mv, and pulse_offset_pct against an 8 ns pulse with VC fed
+       through 100 ohm, which settles with the bias; the project's row ``pulse_offset``.
+   * - R23
+     - At a fixed VC the carrier moves 19% per 100 mV of supply at ss, -20 C and 10% at ff, 85 C.
+     - a lock drifts about 2% for each 10 mV of supply
+     - Not fixed yet. With its bias voltages held, the ring alone runs 26% faster from 1.08 to
+       1.32 V at slow_cold, so the bias must lower the starve drive as the supply rises; four
+       control networks were tried (``doc/attempts/vk_fcn-tune-path.md``).
+     - Bench ``push`` at every corner (push_pct for a 100 mV step toward 1.2 V at the VC for
+       4.0 GHz); the project's row ``push`` at 5%.
+   * - R24
+     - The tuning gain at 4.0 GHz is 15.7 GHz/V at typ and 19.1 GHz/V at fast_cold, four times the
+       plan's, so every VC error is multiplied by it.
+     - VC budgets four times tighter
+     - Not fixed yet; the gain is reported so that each VC budget can be scaled by it.
+     - Bench ``tune`` prints kvco_ghz_per_v at the VC for 4.0 GHz.
+   * - R25
+     - Under mismatch, 4 of 20 samples at fast_cold have no carrier at VC = 1.1 V, and the VC
+       search then fails its bracket.
+     - a fifth of the dies have a dead top at a corner
+     - Not fixed yet, with R16: the same supply-independent bias is the cure.
+     - Bench ``mctop`` (one 8 ns pulse at VC = 1.1 V a sample); the project's row
+       ``top_carrier_mismatch`` at fast_cold and at ss, 1.32 V, -20 C.
