@@ -2,11 +2,20 @@
 .subckt vk_fcn VDD VSS VC VCF CLKS CLKSB VBI VB
 
 * TUNE DEVICES
-* fine device in parallel at a fifteenth of the coarse width; long L for a gentle tuning slope
-XMC TUNE VC VSS VSS sg13_lv_nmos w=38.4u l=0.26u ng=3
-XMF TUNE VCF VSS VSS sg13_lv_nmos w=2.56u l=0.26u ng=2
-* Floor current, about 1.1 kohm. It keeps the ring running at VC = 0.1 V at the slow corners.
-XRFLOOR TUNE VSS VSS rppd w=1u l=4.25u b=0
+* The coarse device is drawn at minimum length, where its threshold is highest. Its overdrive at
+* VC = 1.1 V is then small enough that it saturates at ss, 1.32 V, -20 C, so the top of the range
+* stops following the supply there and stays out of the common-mode latch-up. It also carries a
+* quarter of the gate area of the 0.26 um device it replaced, and so of the charge that each edge
+* kicks into VC. 25.6 um latched at that crossing; 23 um keeps 4.57 GHz at slow_cold.
+* The fine device keeps a fifteenth of its width.
+XMC TUNE VC VSS VSS sg13_lv_nmos w=23u l=0.13u ng=2
+XMF TUNE VCF VSS VSS sg13_lv_nmos w=1.53u l=0.13u ng=1
+* The short device is off below about 0.5 V at ss, -20 C. This long one, with its much lower
+* threshold, keeps the curve rising from VC = 0.1 V.
+XMCL TUNE VC VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+* Floor current, about 0.95 kohm. It keeps the ring running at VC = 0.1 V at the slow corners, with
+* the quadrature held there.
+XRFLOOR TUNE VSS VSS rppd w=1u l=3.6u b=0
 
 * SWITCH AND MIRRORS
 * The tune switch sits above the tune devices, so their terminals stay near VSS between pulses.
@@ -32,6 +41,12 @@ XMDIS VB CLKSB VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
 * The supply switch's drain would sink slowly through the diode while CLK is low, and its level at
 * the edge moved the first pulse after 30 ns of idle by 6 degrees at typical.
 XMPSD PS CLKSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* VB START
+* At the edge the clock lifts VB by about 0.2 V through this capacitor, so the NMOS starve devices
+* pull their source node down from VDD within the first carrier period. Without it the first
+* period was slow and large, up to twice the settled envelope at the top of the range.
+XCKB VB CLKS cap_cmim w=14u l=14u
 
 * DECOUPLING
 * Each edge kicks a few fC into VC through the coarse device as TUNE rises. In a continuous run the
