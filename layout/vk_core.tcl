@@ -371,14 +371,15 @@ label_port VDDL m4 0 [expr {$vdd_y + 1.5}]
 
 # CONTROL NETWORK
 # {name kind w l fingers x cover}, NMOS hanging from the VSS rail, PMOS in the VDDB well
-# The large devices have 13 to 16 um fingers, since their gates are bias lines or switch lines.
+# The large devices have 11.5 to 16 um fingers, since their gates are bias lines or switch lines.
 # Every NMOS gate bar is on one line above the buses, so that the risers stay short; the sources
 # of the short devices reach up to the rail in metal1.
 set control {
     XFCN.XMPRE nmos 16   0.13 2  -29.0 0
     XFCN.XMSW  nmos 96   0.13 6  -24.0 9
-    XFCN.XMC   nmos 38.4 0.26 3  -17.0 0
-    XFCN.XMF   nmos 2.56 0.26 2  -12.5 0
+    XFCN.XMC   nmos 23   0.13 2  -17.0 0
+    XFCN.XMCL  nmos 3    1    1  -14.75 0
+    XFCN.XMF   nmos 1.53 0.13 1  -12.5 0
     XFCN.XMPSD nmos 2    0.13 1  -6.0  0
     XFCN.XMDIS nmos 16   0.13 2  -3.0  0
     XFCN.XMND  nmos 64   0.13 4  3.0   0
@@ -392,26 +393,23 @@ foreach {name kind w l nf x cover} $control {
     mos $name $kind $wf $l $nf $x $gy [expr {$kind eq "nmos" ? "down" : "up"}] $cover
 }
 set floor_y [expr {$nctl + 6.0}]
-resistor XFCN.XRFLOOR 1 4.25 -9.0 $floor_y 0
+resistor XFCN.XRFLOOR 1 3.6 -9.0 $floor_y 0
 
 proc gate_x {name i} {expr {([strip $name $i] + [strip $name [expr {$i + 1}]]) / 2.0}}
 
 # sources to their rails
-foreach d {XMPRE XMC XMF XMDIS XMND} n {2 3 2 2 4} {extend XFCN.$d [evens $n] $vss_y}
+foreach d {XMPRE XMC XMCL XMF XMDIS XMND} n {2 2 1 1 2 4} {extend XFCN.$d [evens $n] $vss_y}
 extend XFCN.XMPSD {0} $vss_y
 extend XFCN.XMSP [evens 16] $vddb_y
 tap n -27.0 19.0 $vddb_y
 rect nwell -27.3 [expr {$vddb_y - 0.5}] 19.3 [expr {$pctl + 0.4}]
 label_port VDDB m1 -20.0 $vddb_y
 set x -9.0
-vline m2 $x [expr {$floor_y + 2.365}] $vss_y
+vline m2 $x [expr {$floor_y + 2.04}] $vss_y
 rect via1 [expr {$x - 0.1}] [expr {$vss_y - 0.1}] [expr {$x + 0.1}] [expr {$vss_y + 0.1}]
 
 # drain and source straps
-foreach d {XMPRE XMDIS} {strap XFCN.$d {1}}
-strap XFCN.XMC [odds 3]
-strap XFCN.XMF {1}
-strap XFCN.XMPSD {1}
+foreach d {XMPRE XMC XMCL XMF XMPSD XMDIS} {strap XFCN.$d {1}}
 strap XFCN.XMND [odds 4]
 strap XFCN.XMSW [odds 6] 0.35
 strap XFCN.XMSW [evens 6] -0.35
@@ -420,25 +418,33 @@ foreach d {XMPD XMPM} {
     strap XFCN.$d [evens 8] -0.35
 }
 strap XFCN.XMSP [odds 16]
+
+# gate taps beside the single drain risers
 set y [gate_y XFCN.XMPSD]
 rect m1 -7.1 [expr {$y - 0.15}] -6.0 [expr {$y + 0.15}]
+rect m1 -18.25 [expr {$y - 0.15}] -17.0 [expr {$y + 0.15}]
+rect m1 -12.5 [expr {$y - 0.15}] -11.45 [expr {$y + 0.15}]
 
 # buses, metal4, each pin reaching its bus by a metal3 riser:
 # {net} then pins {x y layer} where layer 1 is a gate bar or resistor pad and 2 a strap
 proc pin {name i {dy 0}} {list [strip XFCN.$name $i] [expr {[contact_y XFCN.$name] + $dy}] 2}
 proc bar {name x} {list $x [gate_y XFCN.$name] 1}
 set cap_pin [expr {$vddb_y - 1.6}]
+set shift [expr {$vddb_y + 43.5}]
+set start_y [expr {$shift - 77.0}]
 set buses [list \
     VBI   [concat -32.5 $bus(VBI) 3  [pin XMPRE 1]  [pin XMSW 5 0.35]  [pin XMPD 1 0.35] \
               [bar XMPD [gate_x XFCN.XMPD 2]]  [bar XMPM 14.0]] \
     VB    [concat 0.0 $bus(VB) 2  [pin XMDIS 1]  [pin XMND 3]  [bar XMND [gate_x XFCN.XMND 0]] \
-              [pin XMPM 1 0.35]] \
-    TUNE  [concat [pin XMSW 0 -0.35]  [pin XMC 1]  [pin XMF 1]  -9.0 [expr {$floor_y - 2.365}] 2] \
+              [pin XMPM 1 0.35]  29.5 $start_y 4] \
+    TUNE  [concat [pin XMSW 0 -0.35]  [pin XMC 1]  [pin XMCL 1]  [pin XMF 1] \
+              -9.0 [expr {$floor_y - 2.04}] 2] \
     PS    [concat [pin XMPSD 1]  [pin XMPD 6 -0.35]  [pin XMSP 15]  [pin XMPM 8 -0.35]] \
     CLKSB [concat [bar XMPRE -28.49]  [bar XMPSD -6.95]  [bar XMDIS -2.49]  [bar XMSP -4.5]] \
-    CLKS  [concat -32.0 $bus(CLKS) 2  32.0 $bus(CLKS) 2  [bar XMSW -24.0]] \
-    VC    [concat [bar XMC [gate_x XFCN.XMC 2]]  -28.5 $cap_pin 4] \
-    VCF   [concat [bar XMF -11.86]  25.0 $cap_pin 4]]
+    CLKS  [concat -32.0 $bus(CLKS) 2  32.0 $bus(CLKS) 2  [bar XMSW -24.0] \
+              30.5 [expr {$start_y - 4.0}] 4] \
+    VC    [concat [bar XMC -18.1]  [bar XMCL -14.75]  -28.5 $cap_pin 4] \
+    VCF   [concat [bar XMF -11.6]  25.0 $cap_pin 4]]
 foreach {net pins} $buses {
     set y $bus($net)
     set xs {}
@@ -463,7 +469,6 @@ vline m2 0.0 -9.2 $bus(VB)
 rect via1 -0.1 -9.3 0.1 -9.1
 
 # MIM decoupling: bottom plates on metal5 to VSS, top plates through TopMetal1
-set shift [expr {$vddb_y + 43.5}]
 foreach {name size x y top} {XFCN.XCVC 40 -12.0 -67.0 -28.5 XFCN.XCVCF 20 20.5 -57.0 25.0} {
     set y [expr {$y + $shift}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
@@ -480,6 +485,20 @@ rect m5 8.0 [expr {-60.0 + $shift}] 10.5 [expr {-50.0 + $shift}]
 rect m5 -34.1 [expr {-50.0 + $shift}] -32.0 [expr {-48.0 + $shift}]
 rect m5 -34.1 [expr {-50.0 + $shift}] -33.5 [expr {$vss_y + 0.3}]
 stack -33.8 $vss_y 1 5
+
+# VB start capacitor under XCVCF: top plate to VB, bottom plate to CLKS
+# Its metal5 plate carries CLKS, so it stands clear of the joined VSS plates above. Both risers run
+# up under XCVCF in metal3.
+set cell [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
+load vk_core
+getcell $cell 0 child 0 0 parent 18.5um ${start_y}um
+identify XFCN.XCKB
+rect m6 24.3 [expr {$start_y - 0.82}] 30.32 [expr {$start_y + 0.82}]
+rect m5 29.05 [expr {$start_y - 0.45}] 29.95 [expr {$start_y + 0.45}]
+rect via5 29.19 [expr {$start_y - 0.31}] 29.81 [expr {$start_y + 0.31}]
+stack 29.5 $start_y 4 5
+rect m5 25.5 [expr {$start_y - 4.45}] 30.65 [expr {$start_y - 3.55}]
+stack 30.5 [expr {$start_y - 4.0}] 4 5
 
 # OUTPUT
 select top cell
