@@ -16,7 +16,7 @@ typ: layout
 # corner and mismatch results are recorded in runs/, misses too
 corners: layout
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) typ tune powerup stab --corner $(CORNERS) 2>&1 | tee runs/corners.log; exit $${PIPESTATUS[0]}
+	$(SIGNOFF) sim $(CONFIG) typ tune powerup push stab --corner $(CORNERS) 2>&1 | tee runs/corners.log; exit $${PIPESTATUS[0]}
 
 # tune and powerup at the corner crossings that the five corners leave out
 crossings: layout

@@ -4,9 +4,8 @@
 * TUNE DEVICES
 * The coarse device is drawn at minimum length, where its threshold is highest. Its overdrive at
 * VC = 1.1 V is then small enough that it saturates at ss, 1.32 V, -20 C, so the top of the range
-* stops following the supply there and stays out of the common-mode latch-up. It also carries a
-* quarter of the gate area of the 0.26 um device it replaced, and so of the charge that each edge
-* kicks into VC. 25.6 um latched at that crossing; 23 um keeps 4.57 GHz at slow_cold.
+* stops following the supply there and stays out of the common-mode latch-up. 25.6 um latched at
+* that crossing, and 23 um keeps 4.57 GHz at slow_cold.
 * The fine device keeps a fifteenth of its width.
 XMC TUNE VC VSS VSS sg13_lv_nmos w=23u l=0.13u ng=2
 XMF TUNE VCF VSS VSS sg13_lv_nmos w=1.53u l=0.13u ng=1

@@ -56,6 +56,13 @@ PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance", "r": 
 EXTRA_FIGURES = [
     ("typ", "f_ghz", "carrier frequency", "GHz", ""),
     ("typ", "vc_v", "VC found for 4.0 GHz", "V", ""),
+    ("typ", "kvco_ghz_per_v", "tuning slope at the VC for 4.0 GHz", "GHz/V", ""),
+    ("typ", "vc_kick_mv", "VC inside the macro during a pulse, above its value at rest", "mV", ""),
+    ("typ", "energy_stage_pj", "energy per period, stages", "pJ", ""),
+    ("typ", "energy_latch_pj", "energy per period, latches", "pJ", ""),
+    ("typ", "energy_bias_pj", "energy per period, control network", "pJ", ""),
+    ("typ", "energy_buf_pj", "energy per period, buffers", "pJ", ""),
+    ("typ", "energy_start_pj", "energy per period, start-up network and register", "pJ", ""),
     ("powerup", "idle_phase_dev_deg", "idle phase deviation", "deg",
      f"none, target {IDLE_TARGET_DEG:g} deg"),
 ]
