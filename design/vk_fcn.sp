@@ -4,11 +4,11 @@
 * TUNE DEVICES
 * The coarse device is drawn at minimum length, where its threshold is highest. Its overdrive at
 * VC = 1.1 V is then small enough that it saturates at ss, 1.32 V, -20 C, so the top of the range
-* stops following the supply there and stays out of the common-mode latch-up. 25.6 um latched at
-* that crossing, and 23 um keeps 4.57 GHz at slow_cold.
+* stops following the supply there and stays out of the common-mode latch-up. As drawn, 23 um
+* latched at that crossing, and 21 um keeps 4.54 GHz at slow_cold.
 * The fine device keeps a fifteenth of its width.
-XMC TUNE VC VSS VSS sg13_lv_nmos w=23u l=0.13u ng=2
-XMF TUNE VCF VSS VSS sg13_lv_nmos w=1.53u l=0.13u ng=1
+XMC TUNE VC VSS VSS sg13_lv_nmos w=21u l=0.13u ng=2
+XMF TUNE VCF VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1
 * The short device is off below about 0.5 V at ss, -20 C. This long one, with its much lower
 * threshold, keeps the curve rising from VC = 0.1 V.
 XMCL TUNE VC VSS VSS sg13_lv_nmos w=3u l=1u ng=1

@@ -377,9 +377,9 @@ label_port VDDL m4 0 [expr {$vdd_y + 1.5}]
 set control {
     XFCN.XMPRE nmos 16   0.13 2  -29.0 0
     XFCN.XMSW  nmos 96   0.13 6  -24.0 9
-    XFCN.XMC   nmos 23   0.13 2  -17.0 0
+    XFCN.XMC   nmos 21   0.13 2  -17.0 0
     XFCN.XMCL  nmos 3    1    1  -14.75 0
-    XFCN.XMF   nmos 1.53 0.13 1  -12.5 0
+    XFCN.XMF   nmos 1.4  0.13 1  -12.5 0
     XFCN.XMPSD nmos 2    0.13 1  -6.0  0
     XFCN.XMDIS nmos 16   0.13 2  -3.0  0
     XFCN.XMND  nmos 64   0.13 4  3.0   0

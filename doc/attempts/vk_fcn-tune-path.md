@@ -4,8 +4,9 @@ Runs: scratch copies of the tune deck (8 ns pulses, VCF = 0.6 V) on vk_core as e
 62264f3, with the control network's extracted devices taken out and a candidate vk_fcn put in their
 place (schematic, 5 fF on each new node). The extracted wiring on VBI, VB and the ring nodes stays.
 "f" is the carrier from t0 + 5 ns to t1 - 0.1 ns and "early" from t0 + 1.0 to t0 + 2.0 ns. The kick
-is the largest rise of VC inside the macro during the pulse over its value before the edge. None of
-these candidates is in design/vk_fcn.sp; the landed network is unchanged.
+is the largest rise of VC inside the macro during the pulse over its value before the edge. Attempts A
+to C2 and the start variants were not adopted. The short coarse device at the end of this note is
+in design/vk_fcn.sp.
 
 ## The landed network, for reference
 
@@ -143,8 +144,49 @@ for example the diode's gate driven through a source follower or through a resis
 fixed current. The follower closes a second loop around the diode that needs compensation against
 1 pF on VBI, and the resistor costs about 2 mA for a 250 ps time constant; neither was built.
 
-## Result
-No candidate is ready, and the landed network stays. What the four attempts show:
+## Adopted: a short coarse device
+The coarse tune device of the landed network was 38.4 um at L = 0.26 um. At L = 0.13 um the kit's
+NMOS has a much higher threshold (at ss, -20 C, 0.2 V of drain and W/L = 10: 0.6 nA at 0.3 V of
+gate against 42 nA at L = 0.26 um, and 215 against 408 uA at 1.1 V). With the same sink in the
+same place, its overdrive at VC = 1.1 V is small enough that it nearly saturates once VBI rises at
+1.32 V. A DC sweep of the network alone gives, at VC = 1.1 V, VDD - VBI and VB of 0.889 and 0.700 V
+at 1.08 V and 0.959 and 0.763 V at 1.32 V (landed: 0.924, 0.713 and 1.041, 0.795), inside the
+oscillating part of the bistable band at the crossing. Three more changes came with it:
+- The short device is off below about 0.5 V at ss, -20 C, so the curve was flat from 0.1 to 0.3 V
+  (+0.2 MHz) and the ring at the floor current alone ran at 0.83 GHz with 37 degrees of quadrature
+  error. A 3u/1u device beside it, with its low threshold, and a floor resistor of 3.6 um instead
+  of 4.25 um give +1.9 MHz and 1.02 GHz with 0.4 degrees there.
+- The start peak stood at 1.9 to 2.0 times the settled envelope at the top of the range. A 0.3 pF
+  cmim from CLKS to VB lifts VB at the edge, so that the NMOS starve devices pull their source
+  node down from VDD within the first period. It brings the ratio to 1.6 to 1.8 (0.1 pF: 1.75 to
+  1.95).
+- 25.6 um latched at the crossing with the capacitor in place, and 24 um and 23 um held it
+  (7.42 and 7.38 GHz) in these scratch runs. Drawn and extracted, 23 um latched there, while 21 um
+  held it at 7.29 GHz with the start at 1.63 times the settled envelope (20 um: 7.23 GHz). 21 um
+  is drawn, at 4.538 GHz at slow_cold and 4.563 GHz at slow_hot, against 4.574 and 4.597 GHz at
+  23 um. Removing the capacitor at 23 um also held the crossing, at 1.91 times the settled
+  envelope.
+
+Scratch figures with the 23 um candidate in the extracted core (typ bench at the corner, hybrid
+as above):
+
+| corner | f_err_pct | vc_kick_mv | pulse_offset_pct | kvco_ghz_per_v | energy_pj |
+|---|---|---|---|---|---|
+| typ | 0.54 (landed 0.72) | 4.77 (5.81) | 1.02 (1.34) | 13.8 (14.7) | 35.15 (34.43) |
+| slow_hot | 0.12 | 3.46 | 0.25 | 4.66 | 26.68 |
+| slow_cold | 0.12 | 3.17 | 0.26 | 5.23 | 26.57 |
+| fast_hot | 0.49 | 5.97 | 0.85 | 9.44 | 49.65 |
+| fast_cold | 0.78 (1.16) | 6.06 (7.44) | 1.38 (2.02) | 14.98 | 49.30 |
+
+Every row of the specification held in these runs. The energy at typ rises by 0.7 pJ: the start
+network charges the capacitor at every edge (0.4 pJ), and the faster start runs the ring and the
+latches at full swing for longer. A VB branch at three quarters (MPM 96 um, VB diode 48 um) gives
+back 0.9 pJ (34.19 pJ at typ) with the capacitor in place, but the start ratio at the top returns
+to 1.91 to 1.97, so it was not taken. The kick falls by a fifth only, because the long low-end
+device has as much gate area as the short one.
+
+## What is still open
+What the attempts show for the rows that stay open:
 - A bias current that does not follow the supply cannot meet the supply-pushing target at the slow
   corners, because the ring itself runs 26% faster from 1.08 to 1.32 V at a fixed gate drive there.
   The bias must lower the drive with the supply, by about 40 mV on VSG and on VB.
