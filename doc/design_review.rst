@@ -214,11 +214,13 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
      - At ss, 1.32 V, -20 C the drawn core latches up in common mode at VC = 1.1 V, and the
        crossings configuration simulated the schematic core, so it never saw the drawn one.
      - a search for VC that tries a high VC climbs to the rail
-     - Not fixed yet. The cause is found: the top bias current grows by about 70% from 1.08 to
-       1.32 V because the tune device works in triode, and the latch is decided in the first
-       0.1 ns while the bias settles from rest. Every change tried that holds the crossing takes
-       the slow corners' top to 4.50 GHz or below (``doc/attempts/crossings-latch-up-drawn.md``,
-       ``doc/attempts/vk_fcn-lean-bias.md``); the crossing rows stay open.
+     - The coarse tune device is drawn at L = 0.13 um (21 um), where its threshold is highest, so
+       it nearly saturates at the top of the range at 1.32 V and the top drive grows far less with
+       the supply. A 3u/1u device beside it keeps the curve rising from 0.1 V, and a 0.3 pF
+       capacitor from CLKS to VB speeds the start, which keeps the first period under twice the
+       settled envelope. Drawn, the crossing holds its carrier at VC = 1.1 V, with the slow top at
+       4.54 GHz (``doc/attempts/vk_fcn-tune-path.md``). Under mismatch the top still stops in
+       some samples (R25).
      - The tune bench sweeps VC from 0.1 to 1.1 V in 0.2 V steps and prints dead_points and
        min_step_ghz; the project's rows ``tuning_dead_points`` and ``tuning_rising`` hold them at
        every corner and ``..._crossings`` at every crossing, all on the drawn core; the planted
@@ -308,8 +310,10 @@ with vk_core extracted.
      - Each pulse kicks VC inside the macro by 3.7 to 7.1 mV, so a continuous carrier at the same
        pin voltage runs 0.35 to 2.2% below the pulses.
      - a lock calibrated on a continuous carrier misses its budget three to four times
-     - Not fixed yet. A saturated tune device of a quarter of the gate area cut the kick to a third
-       in scratch runs, which is not enough (``doc/attempts/vk_fcn-tune-path.md``).
+     - Not fixed. The short coarse device of R16 cuts the kick by a fifth (4.8 mV at typ against
+       5.8), and a saturated tune device of a quarter of the gate area cut it to a third in scratch
+       runs, which is still far from the 0.2 mV that the lock budget asks for at 19 GHz/V
+       (``doc/attempts/vk_fcn-tune-path.md``).
      - Bench ``typ`` prints vc_kick_mv, and pulse_offset_pct against an 8 ns pulse with VC fed
        through 100 ohm, which settles with the bias; the project's row ``pulse_offset``.
    * - R23
@@ -330,6 +334,7 @@ with vk_core extracted.
      - Under mismatch, 4 of 20 samples at fast_cold have no carrier at VC = 1.1 V, and the VC
        search then fails its bracket.
      - a fifth of the dies have a dead top at a corner
-     - Not fixed yet, with R16: the same supply-independent bias is the cure.
+     - Partly fixed. With the short coarse device of R16 none of 20 samples at fast_cold stops, but
+       9 of 20 at ss, 1.32 V, -20 C do; a bias that does not follow the supply is still the cure.
      - Bench ``mctop`` (one 8 ns pulse at VC = 1.1 V a sample); the project's row
        ``top_carrier_mismatch`` at fast_cold and at ss, 1.32 V, -20 C.

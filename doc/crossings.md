@@ -6,26 +6,28 @@ signoff/crossings.toml, and records the run in runs/crossings.log. The core is s
 drawn layout, extracted, as in the macro's own configuration, with the buffers and the start-up
 network as schematic. The tune bench sweeps VC from 0.1 to 1.1 V in steps of 0.2 V with VCF = 0.6 V.
 
-Figures from the CI run of commit f018d3e (runs/signoff.log), extracted core, in GHz for the sweep:
+Figures from the CI run of commit 9ad993f on a clean clone (runs/signoff.log), extracted core, in GHz
+for the sweep:
 
 | corner | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | first_settle_ns | idle_phase_dev_deg |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.32 V, -20 C, passives wcs | 1.11 | 1.13 | 2.56 | 5.79 | 7.26 | no carrier | no value | no value |
-| ff, 1.08 V, 85 C, passives bcs | 2.46 | 3.22 | 5.42 | 6.79 | 7.23 | 7.38 | 0.28 | -1.7 |
-| tt, 1.2 V, 27 C, passives wcs | 1.56 | 1.79 | 3.99 | 6.39 | 7.17 | 7.38 | 0.41 | -1.6 |
-| tt, 1.2 V, 27 C, passives bcs | 1.93 | 2.14 | 4.19 | 6.45 | 7.20 | 7.41 | 0.41 | -1.8 |
+| ss, 1.32 V, -20 C, passives wcs | 1.29 | 1.29 | 1.57 | 3.67 | 6.28 | 7.29 | 0.28 | -1.1 |
+| ff, 1.08 V, 85 C, passives bcs | 2.49 | 2.65 | 4.03 | 6.09 | 7.00 | 7.29 | 0.39 | -1.8 |
+| tt, 1.2 V, 27 C, passives wcs | 1.63 | 1.65 | 2.43 | 4.92 | 6.67 | 7.21 | 0.29 | -1.6 |
+| tt, 1.2 V, 27 C, passives bcs | 2.03 | 2.06 | 2.76 | 5.08 | 6.72 | 7.24 | 0.29 | -1.7 |
 
 Limits: f at 0.1 V at most 3.5 GHz, f at 1.1 V at least 4.5 GHz, no point without a carrier, a
-rise of at least 1 MHz between neighbouring points, and first_settle_ns at most 1.0 ns.
+rise of at least 1 MHz between neighbouring points, and first_settle_ns at most 1.0 ns. Every
+crossing meets them. The same configuration runs 20 mismatch samples of one 8 ns pulse at
+VC = 1.1 V at ss, 1.32 V, -20 C, and 9 of them hold no carrier, which stays an open item.
 
-## The miss at ss, 1.32 V, -20 C
-At VC = 1.1 V the ring starts, and within 0.1 ns of the edge the common modes of its I and Q pairs
-part. It rests with the I pair near 1.04 V and the Q pair near 0.14 V, the stage-antisymmetric
-common-mode latch of the slow-corner work. The top bias current there is about 70% above that of
-slow_cold at the same VC, because the tune device works in triode and takes in the extra supply
-headroom, and the bias is still settling from rest when the latch is decided. The powerup bench's
-VC search then finds the carrier too slow at 1.1 V and fails its bracket. The changes tried are in
-doc/attempts/crossings-latch-up.md, doc/attempts/crossings-latch-up-drawn.md and
-doc/attempts/vk_fcn-lean-bias.md. Each one that holds the crossing takes the slow corners' top to
-4.50 GHz or below, against the specification's 4.5 GHz, so the crossing's rows stay in the list of
-open items.
+## The latch-up at ss, 1.32 V, -20 C
+Until commit 9ad993f the ring latched up in common mode at VC = 1.1 V at this crossing: the I pair
+rested near 1.04 V and the Q pair near 0.14 V. The top bias current was about 70% above that of
+slow_cold at the same VC, because the coarse tune device worked in triode and took in the extra
+supply headroom. The coarse device is now drawn at L = 0.13 um, where its threshold is highest, so
+that it nearly saturates there. The settled drive at the top (VDD - VBI, VB) moved from 1.04 and
+0.80 V to about 0.96 and 0.76 V, inside the part of the bistable band where the ring oscillates.
+The margin is small: 23 um of coarse device latched as drawn, and 21 um is drawn. The attempts
+are in doc/attempts/crossings-latch-up.md, doc/attempts/crossings-latch-up-drawn.md,
+doc/attempts/vk_fcn-lean-bias.md and doc/attempts/vk_fcn-tune-path.md.

@@ -47,3 +47,12 @@ The CI run of commit f018d3e on a clean clone took 28.3 minutes and 184 CPU minu
 (runs/signoff.log), against 36.8 minutes and 250 CPU minutes before. No bench was shortened and no
 simulator setting was changed, so no figure moved by a setting. A larger step limit (20 ps instead of
 5 ps) in the typ deck saved 3% and was not kept.
+
+## The tune path's benches
+The CI run of commit 9ad993f on a clean clone took 45.2 minutes wall and 329 CPU minutes on 8
+cores, against 28.3 and 184 at commit f018d3e. The new work adds a supply-pushing bench with its own
+VC search at five corners, two 8 ns slope pulses in each typ run, and 40 mismatch samples of one
+8 ns pulse at the top of the range (fast_cold and ss, 1.32 V, -20 C). The slope was moved from the
+tune bench into typ, which already searches VC, because a search in tune would have run again in
+the crossings configuration and under both planted faults that aim at tune. No bench was shortened
+to win back the time, because every cut tried earlier moved the figures.
