@@ -164,7 +164,9 @@ runs/signoff.log), over the 30 minutes that the specification aims at: the push 
 the tuning slope and the mismatch samples at the top of the range added about 145 CPU minutes
 (doc/attempts/ci-run-time.md). That run's verdict was FAIL because signoff/pending still listed the
 row top_carrier_mismatch, which the run met (no sample of 20 without a carrier at fast_cold); the row
-was removed from the list. Its four planted faults were all caught.
+was removed from the list. Its four planted faults were all caught. The next commit, 2caa5b6,
+passed `bash .ci/run` on a clean clone in 38.0 minutes and 275 CPU minutes, with SIGNOFF OPEN on
+velkick and crossings and SIGNOFF PASS on vk_core.
 
 The two commands are:
 
