@@ -1,6 +1,6 @@
 * fixture: the macro with its bench sources and loads
 .include ../design/velkick.sp
-.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k
+.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k cal=0 tcal=100n
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -18,6 +18,9 @@ RCLK clks clk 100
 RB0 b0s b0 100
 RB1 b1s b1 100
 RRST rsts rstn 100
+* CAL is high from the start until tcal when cal = 1
+VCAL cals 0 PWL(0 {vdd*cal} {tcal} {vdd*cal} {tcal+62.5p} 0)
+RCAL cals cal 100
 VVC vcs 0 {vcset}
 RVC vcs vc {rvc}
 VVCF vcfs 0 {vcf}
@@ -26,7 +29,7 @@ VVDT vdts 0 {vdt}
 RVDT vdts vdt 10k
 
 * The macro's body, each supply strap on the bench supply through its own current probe
-XDUT vddm vddm vddm vddm vddm 0 clk b0 b1 rstn vc vcf vdt ip in qp qn velkick_domains
+XDUT vddm vddm vddm vddm vddm 0 clk cal b0 b1 rstn vc vcf vdt ip in qp qn velkick_domains
 .probe i(xdut, 1) i(xdut, 2) i(xdut, 3) i(xdut, 4) i(xdut, 5)
 
 * LOADS

@@ -724,6 +724,25 @@ def measure_typ(record, continuous=None, slope=None):
     return report
 
 
+def measure_calexit(record):
+    """The 17-symbol sequence after calibration, at the codes that the bench's own search found."""
+    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "cal")
+    pulses = record.measured
+    report = Report()
+    late = [pulse for pulse in pulses
+            if np.interp(pulse.t0, record.time, record.column("cal")) > record.vdd / 2]
+    if late:
+        report.fail("symbols_ok", f"CAL is still high at {late[0].label()}")
+        return report
+
+    phase_figures(report, record, pulses)
+    report.add("f_ghz", lambda: mean_frequency(record, pulses))
+    report.add("f_err_pct", lambda: frequency_error(mean_frequency(record, pulses)))
+    report.add("settle_ns", lambda: max(settling_time(record, pulse) for pulse in pulses) / NS)
+    report.order(["symbols_ok", "phase_err_deg", "f_ghz", "f_err_pct", "settle_ns"] + PHASE_NAMES)
+    return report
+
+
 def measure_mc(record):
     record.require("clk", "b0", "b1", "ip", "in", "qp", "qn")
     pulses = record.measured
@@ -963,7 +982,8 @@ def supply_voltage(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="velkick.measure",
                                      description="Figures of a Velkick bench run from its waves.")
-    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup", "push", "mctop"))
+    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup", "push", "mctop",
+                                          "calexit"))
     parser.add_argument("files", nargs="+")
     parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
     parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
@@ -976,7 +996,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1),
-              "push": (2, 2), "mctop": (1, 1)}
+              "push": (2, 2), "mctop": (1, 1), "calexit": (1, 1)}
     least, most = counts[arguments.bench]
     if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
         wanted = f"{least} or more" if most is None else str(least)
@@ -1011,6 +1031,8 @@ def main(argv=None):
             report = measure_push(*records)
         elif arguments.bench == "mctop":
             report = measure_mctop(records[0])
+        elif arguments.bench == "calexit":
+            report = measure_calexit(records[0])
         else:
             report = measure_powerup(records[0])
     except MeasureError as error:
