@@ -23,6 +23,7 @@ codes is no faster, since VC must then settle into its decoupling at every code.
 ## Fix
 
 Each code now selects in two levels of eight, and a switch gate is at most three gates from its
-code pin: a complement inverter, a NOR of three complements and an inverter. The whole bench takes
-55 to 212 s a corner (`signoff sim ... dac`, schematic, slowest at slow_hot). Two switches in
-series on each path cost output resistance, which the widths of the middle groups recover.
+code pin: a complement inverter, a NOR of three complements and an inverter. The whole bench took
+88 to 330 s a corner on the shared machine (`signoff sim signoff/velkick.toml dac` at each corner,
+schematic, fast_hot quickest and slow_hot slowest). Two switches in series on each path cost
+output resistance, which the widths of the middle groups recover.
