@@ -1,4 +1,4 @@
-* calexit: the DAC codes for 4.0 GHz by the bench's own search in CAL, then CAL for two clock pulses and the 17-symbol sequence of typ at those codes with TSEL high
+* calexit: the tuning code for 4.0 GHz by the bench's own search in CAL, then CAL for two clock pulses and the 17-symbol sequence of typ at that code
 .include fixture.sp
 
 * STIMULUS
@@ -26,7 +26,7 @@ let in = v(in)
 let qp = v(qp)
 let qn = v(qn)
 let cal = v(cal)
-let vci = v(xdut.vcm)
+let vci = v(vc)
 linearize clk b0 b1 ip in qp qn cal vci
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-* codesearch: sets the DAC codes for 4.0 GHz with TSEL high, by bisection on the 12-bit code in CAL
+* codesearch: sets the 12-bit tuning code for 4.0 GHz by bisection in CAL, VC following the code as the DAC's would
 .control
 set target = 4e9
 set codelo = 0
@@ -7,14 +7,13 @@ set flo = 0
 set fhi = 0
 set bracket = 0
 set step = 0
-alterparam tsel = 1
 alterparam cal = 1
 
 * ENDS, THEN TWELVE STEPS
 * CAL rises inside the first clock pulse, so the ring runs on from that edge. Each trial starts
-* from an operating point at its code, with VC settled, and reads ten periods from 3 ns on. A
-* carrier under an eighth of the target reads as none and as too fast, so that a dead top of the
-* range cannot draw the search into it.
+* from an operating point at its code, with VC settled, and reads eight periods from 2.5 ns on. A
+* carrier too slow for eight periods by 5 ns reads as slow. No carrier at all reads as too fast, so
+* that a dead top of the range cannot draw the search into it.
 repeat 14
   if $step = 0
     let codetry = 0
@@ -30,25 +29,25 @@ repeat 14
   set codetry = "$&codetry"
   set dctry = "$&dctry"
   set dftry = "$&dftry"
-  alterparam dc = $dctry
-  alterparam df = $dftry
+  alterparam vccode = $codetry
   reset
-  tran 5p 6n
+  tran 5p 5n
   let vi = v(ip) - v(in)
   let tcb = -1
   let tce = -1
-  meas tran tcb when vi=0 rise=1 td=3n
-  meas tran tce when vi=0 rise=11 td=3n
+  meas tran tcb when vi=0 rise=1 td=2.5n
+  meas tran tce when vi=0 rise=9 td=2.5n
   let ftry = 0
+  let fast = 1
   if tcb > 0 & tce > tcb
-    let ftry = 10 / (tce - tcb)
-  end
-  let fast = 0
-  if ftry > $target
-    let fast = 1
-  end
-  if ftry < $target / 8
-    let fast = 1
+    let ftry = 8 / (tce - tcb)
+    if ftry < $target
+      let fast = 0
+    end
+  else
+    if tcb > 0
+      let fast = 0
+    end
   end
   set ftry = "$&ftry"
   if $step = 0
@@ -102,6 +101,5 @@ else
   end
 end
 alterparam cal = 0
-alterparam dc = $dcfound
-alterparam df = $dffound
+alterparam vccode = $&codefound
 .endc

@@ -1,6 +1,6 @@
 * fixture: the macro with its bench sources and loads
 .include ../design/velkick.sp
-.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k cal=0 tcal=100n
+.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k cal=0 tcalon=1.5n tcal=100n vccode=-1
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -18,10 +18,12 @@ RCLK clks clk 100
 RB0 b0s b0 100
 RB1 b1s b1 100
 RRST rsts rstn 100
-* CAL is high from the start until tcal when cal = 1
-VCAL cals 0 PWL(0 {vdd*cal} {tcal} {vdd*cal} {tcal+62.5p} 0)
+* CAL is high from tcalon to tcal when cal = 1
+VCAL cals 0 PWL(0 0 {tcalon} 0 {tcalon+62.5p} {vdd*cal} {tcal} {vdd*cal} {tcal+62.5p} 0)
 RCAL cals cal 100
-VVC vcs 0 {vcset}
+
+* vccode from 0 to 4095 sets VC as the tuning DAC would, vdd vccode / 4096
+VVC vcs 0 {vccode < 0 ? vcset : vdd*vccode/4096}
 RVC vcs vc {rvc}
 VVCF vcfs 0 {vcf}
 RVCF vcfs vcf 10k
@@ -47,3 +49,4 @@ XLPQN lqn qn vddl vddl sg13_lv_pmos w=16u l=0.13u ng=8
 CLQN qn 0 30f
 
 .save v(clk) v(b0) v(b1) v(ip) v(in) v(qp) v(qn) i(vddm) v(vc) v(vcf) v(xdut.xcore.vbi) v(xdut.xcore.vb)
+.save v(cal)

@@ -23,12 +23,13 @@ whose sign sets that stage's start state, which gives four carrier phases 90 deg
                                          4 x vk_buf, enabled by CLKS ◄────┘
                                                 │
                                                 ▼
-                                          IP IN QP QN ──► vk_div (CAL) ──► FDIV = carrier / 16
+                                          IP IN QP QN
 
  CAL ──► vk_startup: holds the clock high inside the macro
- VC, VCF pins ─┐
- DC, DF ──► vk_dac (TSEL) ──► VC, VCF of vk_fcn: from the codes when TSEL is high, else the pins
 ```
+
+The tuning DAC (vk_dac) and the carrier prescaler (vk_div) of the frequency lock are built and
+benched as blocks, and are not yet wired into the macro (see signoff/pending).
 
 ## Results
 
@@ -136,9 +137,6 @@ crossings in doc/crossings.md, and mismatch by block in doc/mismatch.md.
 | VDT | input | 0 to 1.2 V | tail skew, 1.03 V at every corner (24 to 35 ps between CLK+ and CLK-) |
 | IP, IN, QP, QN | output | | buffer outputs; vQ = QP - QN lags vI = IP - IN by 90 degrees |
 | CAL | input | CMOS | high: calibration, the ring runs continuously (tails, bias and buffers on), FDIV counts, CLK keeps running and no symbol is sent; the next pulse after CAL falls is sent as usual |
-| TSEL | input | CMOS | high: VC from the tuning DAC and VCF at its mid-scale tap; low: both from the pins |
-| DC[5:0], DF[5:0] | input | CMOS | coarse and fine codes of the tuning DAC, VC = VDD (64 DC + DF) / 4096 |
-| FDIV | output | CMOS | the carrier divided by 16 while CAL is high, low while CAL is low |
 
 The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees.
 
