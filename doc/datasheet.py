@@ -66,7 +66,6 @@ EXTRA_FIGURES = [
     ("typ", "pulse_offset_pct", "pulses against the carrier with VC held still", "%", "target 0.15%"),
     ("calexit", "code", "tuning code for 4.0 GHz found in CAL", "", ""),
     ("dac", "string_ua", "DAC string current with TSEL high", "uA", ""),
-    ("div", "count_error", "prescaler count error", "", ""),
     ("powerup", "idle_phase_dev_deg", "idle phase deviation", "deg",
      f"none, target {IDLE_TARGET_DEG:g} deg"),
 ]

@@ -271,8 +271,9 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
      - A buffer output cannot clock a CMOS prescaler at the slow corners.
      - the prescaler miscounts
      - A differential latch divider on IP and IN first.
-     - ``design/vk_div.sp`` and bench ``div`` on the macro's outputs. Not yet in the macro
-       (``signoff/pending``).
+     - Not built yet (``signoff/pending``): a first cut of two CML dividers counted exactly at
+       every corner, and costs too much run time for CI as it stands
+       (``doc/attempts/lock-blocks-in-macro.md``).
    * - P4
      - A 3 pJ control network settles VBI three times more slowly and undoes the chirp target.
      - phase error at fast_hot

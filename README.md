@@ -28,8 +28,8 @@ whose sign sets that stage's start state, which gives four carrier phases 90 deg
  CAL ──► vk_startup: holds the clock high inside the macro
 ```
 
-The tuning DAC (vk_dac) and the carrier prescaler (vk_div) of the frequency lock are built and
-benched as blocks, and are not yet wired into the macro (see signoff/pending).
+The tuning DAC of the frequency lock (vk_dac) is built and benched as a block, and is not yet wired
+into the macro. The carrier prescaler is not built yet (see signoff/pending).
 
 ## Results
 
