@@ -1,6 +1,6 @@
 * fixture: the macro with its bench sources and loads
 .include ../design/velkick.sp
-.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k cal=0 tcalon=1.5n tcal=100n vccode=-1
+.param vcset=0.6 vcf=0.6 vdt=1.03 tune=0 rampfrom=1 tramp=10n rvc=10k
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -18,12 +18,7 @@ RCLK clks clk 100
 RB0 b0s b0 100
 RB1 b1s b1 100
 RRST rsts rstn 100
-* CAL is high from tcalon to tcal when cal = 1
-VCAL cals 0 PWL(0 0 {tcalon} 0 {tcalon+62.5p} {vdd*cal} {tcal} {vdd*cal} {tcal+62.5p} 0)
-RCAL cals cal 100
-
-* vccode from 0 to 4095 sets VC as the tuning DAC would, vdd vccode / 4096
-VVC vcs 0 {vccode < 0 ? vcset : vdd*vccode/4096}
+VVC vcs 0 {vcset}
 RVC vcs vc {rvc}
 VVCF vcfs 0 {vcf}
 RVCF vcfs vcf 10k
@@ -31,7 +26,7 @@ VVDT vdts 0 {vdt}
 RVDT vdts vdt 10k
 
 * The macro's body, each supply strap on the bench supply through its own current probe
-XDUT vddm vddm vddm vddm vddm 0 clk cal b0 b1 rstn vc vcf vdt ip in qp qn velkick_domains
+XDUT vddm vddm vddm vddm vddm 0 clk b0 b1 rstn vc vcf vdt ip in qp qn velkick_domains
 .probe i(xdut, 1) i(xdut, 2) i(xdut, 3) i(xdut, 4) i(xdut, 5)
 
 * LOADS
@@ -49,4 +44,3 @@ XLPQN lqn qn vddl vddl sg13_lv_pmos w=16u l=0.13u ng=8
 CLQN qn 0 30f
 
 .save v(clk) v(b0) v(b1) v(ip) v(in) v(qp) v(qn) i(vddm) v(vc) v(vcf) v(xdut.xcore.vbi) v(xdut.xcore.vb)
-.save v(cal)

@@ -14,8 +14,7 @@ fail() {
 for tool in iverilog vvp timeout realpath; do
   command -v "$tool" >/dev/null || fail "$tool not found"
 done
-for file in rtl/velkick_seq.sv model/velkick_model.sv benches/velkick_seq_tb.sv \
-  benches/velkick_seq_reset.sv benches/velkick_model_cal_tb.sv; do
+for file in rtl/velkick_seq.sv model/velkick_model.sv benches/velkick_seq_tb.sv benches/velkick_seq_reset.sv; do
   [ -f "$file" ] || fail "$file not found (run from the project root)"
 done
 [ -f "$params" ] || fail "parameter file $params not found"
@@ -23,7 +22,7 @@ params=$(realpath "$params")
 
 mkdir -p "$run_dir" || fail "cannot make $run_dir"
 run_dir=$(realpath "$run_dir")
-rm -f "$run_dir"/logic_tb.* "$run_dir"/logic_reset.* "$run_dir"/model_cal.*
+rm -f "$run_dir"/logic_tb.* "$run_dir"/logic_reset.*
 
 # COMPILE AND RUN
 # name, bench file; leaves name.log in the run folder
@@ -50,14 +49,9 @@ read_count() {
 
 simulate logic_tb benches/velkick_seq_tb.sv
 simulate logic_reset benches/velkick_seq_reset.sv
-simulate model_cal benches/velkick_model_cal_tb.sv
 
-# FIGURES
-# failures holds the sequencer bench's and the model's calibration bench's together
-sequencer_failures=$(read_count failures "$run_dir/logic_tb.log") || exit 1
-model_failures=$(read_count failures "$run_dir/model_cal.log") || exit 1
+failures=$(read_count failures "$run_dir/logic_tb.log") || exit 1
 reset_unknowns=$(read_count reset_unknowns "$run_dir/logic_reset.log") || exit 1
 
-echo "sequencer bench: $sequencer_failures failures, calibration bench: $model_failures failures"
-echo "failures = $((sequencer_failures + model_failures))"
+echo "failures = $failures"
 echo "reset_unknowns = $reset_unknowns"

@@ -4,17 +4,17 @@
 .include vk_core.sp
 .include vk_buf.sp
 
-.subckt velkick VDD VSS CLK CAL B0 B1 RST_N VC VCF VDT IP IN QP QN
-XALL VDD VDD VDD VDD VDD VSS CLK CAL B0 B1 RST_N VC VCF VDT IP IN QP QN velkick_domains
+.subckt velkick VDD VSS CLK B0 B1 RST_N VC VCF VDT IP IN QP QN
+XALL VDD VDD VDD VDD VDD VSS CLK B0 B1 RST_N VC VCF VDT IP IN QP QN velkick_domains
 .ends velkick
 
 * SUPPLY DOMAINS
 * One strap a block, joined at the supply pin. The benches feed each strap alone, so that the
 * supply current splits by block: VDD the stages, VDDL the latches, VDDB the control network,
 * VDDS the start-up network and the register, VDDO the buffers and the decoupling.
-.subckt velkick_domains VDD VDDL VDDB VDDS VDDO VSS CLK CAL B0 B1 RST_N VC VCF VDT IP IN QP QN
+.subckt velkick_domains VDD VDDL VDDB VDDS VDDO VSS CLK B0 B1 RST_N VC VCF VDT IP IN QP QN
 * ngspice folds case, so the register outputs are named bit0 and bit1, apart from the pins B0 and B1
-XSTART VDDS VSS CLK CAL VDT bit0 bit0b bit1 bit1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN vk_startup
+XSTART VDDS VSS CLK VDT bit0 bit0b bit1 bit1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN vk_startup
 XREG VDDS VSS CLKOFF B0 B1 RST_N bit0 bit0b bit1 bit1b vk_symreg
 XCORE VDD VDDL VDDB VSS VC VCF CLKS CLKSB CKIP CKIN CKQP CKQN IP_R IN_R QP_R QN_R vk_core
 

@@ -16,15 +16,6 @@ XMCL TUNE VC VSS VSS sg13_lv_nmos w=3u l=1u ng=1
 * the quadrature held there.
 XRFLOOR TUNE VSS VSS rppd w=1u l=3.6u b=0
 
-* CHARGE DUMMIES
-* The tune devices lose channel charge when the switch lifts their drain at the edge, and that
-* charge lifted VC inside the macro by about 5 mV in every pulse. These two have their source and
-* drain on CLKSB, so their channels form at the same edge and take the charge back. A third of each
-* tune device's area would cancel a device in saturation. As drawn, about 0.95 of that third brings
-* the pulses within 0.03% of a carrier with VC held still at typical.
-XKD1 CLKSB VC CLKSB VSS sg13_lv_nmos w=6.6u l=0.13u ng=1
-XKD2 CLKSB VC CLKSB VSS sg13_lv_nmos w=0.95u l=1u ng=1
-
 * SWITCH AND MIRRORS
 * The tune switch sits above the tune devices, so their terminals stay near VSS between pulses.
 * The diode is a quarter of the two PMOS starve devices it drives, so that about 1 pF of gate on
@@ -57,9 +48,9 @@ XMPSD PS CLKSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCKB VB CLKS cap_cmim w=14u l=14u
 
 * DECOUPLING
-* What the charge dummies leave of each edge's kick, and the fine device's kick on VCF, would pile up
-* on the 10 kohm source in a run of pulses and drain away in a long idle. About 2.4 pF (24 ns) keeps
-* that difference small.
+* Each edge kicks a few fC into VC through the coarse device as TUNE rises. In a continuous run the
+* kicks pile up on the DAC's 10 kohm, and after a long idle they have drained away. About 2.4 pF
+* (24 ns) keeps that difference to about 2 degrees at typical. VCF has a device 15 times smaller.
 XCVC VC VSS cap_cmim w=40u l=40u
 XCVCF VCF VSS cap_cmim w=20u l=20u
 .ends vk_fcn

@@ -1,10 +1,8 @@
-.subckt vk_startup VDD VSS CLK CAL VDT b0 b0b b1 b1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN
+.subckt vk_startup VDD VSS CLK VDT b0 b0b b1 b1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN
 
 * SHARPENING INVERTERS
 XSBN CLKSB CLK VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8   ; CLKSB must fall early: the bias starts from it, ahead of the tails
-XSBP sbtop CLK VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12   ; turns the buffers and the bias supply switch off
-XSBC CLKSB CAL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; CAL holds the clock high inside the macro
-XSBH CLKSB CAL sbtop VDD sg13_lv_pmos w=128u l=0.13u ng=32 ; the stack pulls up as 32u alone did, so the turn-off edge keeps its timing
+XSBP CLKSB CLK VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8   ; turns the buffers and the bias supply switch off
 XSN CLKS CLKSB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8   ; turn-off edge; 10u left off_ns at 0.58 ns at the slow corners
 XSP CLKS CLKSB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=10  ; CLKS must rise ahead of the first tail line
 
@@ -12,21 +10,12 @@ XSP CLKS CLKSB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=10  ; CLKS must rise ahead 
 * Both halves are driven straight from the pin and have the same stack. The fixed foot is held
 * on by VDD, the other is starved by VDT. VDT sits near the top of the range (1.03 V) so that
 * the starved foot stays close to triode and its delay tracks the fixed half over the corners.
-XFP clkp_b CLK ptop VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; pulls the mux inputs up on the falling edge
+XFP clkp_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; pulls the mux inputs up on the falling edge
 XFN clkp_b CLK footp VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; drives two TGs and two line buffers
 XFS footp VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     ; twice the input width, little stack penalty
-XMP clkm_b CLK mtop VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; same as XFP
+XMP clkm_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; same as XFP
 XMN clkm_b CLK footm VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; same as XFN
 XMS footm VDT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4     ; sets 24 to 35 ps of skew at VDT = 1.03 V
-
-* CALIBRATION HOLD
-* CAL pulls both halves low, as a high clock does, so the tails, bias and buffers stay on and CLKOFF
-* stays low. The pull-downs go straight to VSS, to keep the starved foot out of the CAL path. The
-* series PMOS are four times the width of the pull-ups they feed, so the falling edge keeps its timing.
-XFD clkp_b CAL VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XFH ptop CAL VDD VDD sg13_lv_pmos w=80u l=0.13u ng=20
-XMD clkm_b CAL VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMH mtop CAL VDD VDD sg13_lv_pmos w=80u l=0.13u ng=20
 
 * VDT DECOUPLING
 XCDT VDT VSS cap_cmim w=20u l=20u                         ; about 0.6 pF, holds the edge kicks on VDT to a few mV

@@ -63,9 +63,6 @@ EXTRA_FIGURES = [
     ("typ", "energy_bias_pj", "energy per period, control network", "pJ", ""),
     ("typ", "energy_buf_pj", "energy per period, buffers", "pJ", ""),
     ("typ", "energy_start_pj", "energy per period, start-up network and register", "pJ", ""),
-    ("typ", "pulse_offset_pct", "pulses against the carrier with VC held still", "%", "target 0.15%"),
-    ("calexit", "code", "tuning code for 4.0 GHz found in CAL", "", ""),
-    ("dac", "string_ua", "DAC string current with TSEL high", "uA", ""),
     ("powerup", "idle_phase_dev_deg", "idle phase deviation", "deg",
      f"none, target {IDLE_TARGET_DEG:g} deg"),
 ]

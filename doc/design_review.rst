@@ -241,7 +241,8 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
    * - R19
      - The 2 ns pulses run 0.3 to 1.4% below the frequency that VC was searched for on 8 ns pulses.
      - a lock calibrated on a continuous carrier leaves the offset in every pulse
-     - The charge dummies of R22 close it: the kick on VC was the cause.
+     - Not fixed yet: 0.40% at typ, 0.09 to 0.10% at the slow corners, 0.34% at fast_hot and 0.56%
+       at fast_cold, so the row stands open.
      - Bench ``typ`` prints pulse_offset_pct against one 8 ns pulse at the same VC; the project's row
        ``pulse_offset`` holds it at 0.5% at every corner.
    * - R20
@@ -256,24 +257,18 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
      - A fine DAC on VCF cannot follow the coarse step at every corner.
      - the lock misses its resolution
      - A fine string between two neighbouring coarse taps (subranging).
-     - ``design/vk_dac.sp`` and bench ``dac`` (rows ``dac_rising`` and ``dac_output_resistance`` at
-       every corner, the planted fault ``tests/faults/dac_taps_swapped.patch``). Not yet in the
-       macro (``signoff/pending``).
+     - Not built yet: the tuning DAC is the next step (``signoff/pending``).
    * - P2
      - The lock budget did not add up, and the search calibrates on a continuous carrier.
      - lock error over target
      - Rounding to the nearer code, the pulse carrier within 0.15% of a continuous one, a DAC of at
        most 10 kohm.
-     - Pulse against continuous: bench ``typ`` (pulse_offset_pct, 0.03 to 0.17% with the charge
-       dummies of R22). Rounding to the nearer code: bench ``calexit``'s search. The lock budget
-       as a whole is not built yet.
+     - Pulse against continuous: bench ``typ`` (pulse_offset_pct). The rest is not built yet.
    * - P3
      - A buffer output cannot clock a CMOS prescaler at the slow corners.
      - the prescaler miscounts
      - A differential latch divider on IP and IN first.
-     - Not built yet (``signoff/pending``): a first cut of two CML dividers counted exactly at
-       every corner, and costs too much run time for CI as it stands
-       (``doc/attempts/lock-blocks-in-macro.md``).
+     - Not built yet: the prescaler is the next step.
    * - P4
      - A 3 pJ control network settles VBI three times more slowly and undoes the chirp target.
      - phase error at fast_hot
@@ -315,12 +310,10 @@ with vk_core extracted.
      - Each pulse kicks VC inside the macro by 3.7 to 7.1 mV, so a continuous carrier at the same
        pin voltage runs 0.35 to 2.2% below the pulses.
      - a lock calibrated on a continuous carrier misses its budget three to four times
-     - Two charge dummies in vk_fcn, gate on VC with source and drain on CLKSB, form their channels
-       at the same edge and take the charge back, a third of each tune device's area scaled to
-       0.95 as drawn. The pulses then run within 0.03 to 0.17% of the carrier with VC held still
-       (typ bench at typ, slow_cold, slow_hot and fast_cold, vk_core extracted), against 0.24 to
-       1.32% before (``doc/attempts/vk_fcn-tune-path.md``). VC's largest excursion is now a short
-       negative spike of 2 to 4 mV at the edge, since CLKSB falls ahead of TUNE.
+     - Not fixed. The short coarse device of R16 cuts the kick by a fifth (4.8 mV at typ against
+       5.8), and a saturated tune device of a quarter of the gate area cut it to a third in scratch
+       runs, which is still far from the 0.2 mV that the lock budget asks for at 19 GHz/V
+       (``doc/attempts/vk_fcn-tune-path.md``).
      - Bench ``typ`` prints vc_kick_mv, and pulse_offset_pct against an 8 ns pulse with VC fed
        through 100 ohm, which settles with the bias; the project's row ``pulse_offset``.
    * - R23

@@ -383,8 +383,6 @@ set control {
     XFCN.XMPSD nmos 2    0.13 1  -6.0  0
     XFCN.XMDIS nmos 16   0.13 2  -3.0  0
     XFCN.XMND  nmos 64   0.13 4  3.0   0
-    XFCN.XKD1  nmos 6.6  0.13 1  6.5   0
-    XFCN.XKD2  nmos 0.95 1    1  9.5   0
     XFCN.XMPD  pmos 128  0.13 8  -22.0 9
     XFCN.XMSP  pmos 256  0.13 16 -4.0  0
     XFCN.XMPM  pmos 128  0.13 8  14.0  9
@@ -420,15 +418,12 @@ foreach d {XMPD XMPM} {
     strap XFCN.$d [evens 8] -0.35
 }
 strap XFCN.XMSP [odds 16]
-foreach d {XKD1 XKD2} {strap XFCN.$d {0 1}}
 
 # gate taps beside the single drain risers
 set y [gate_y XFCN.XMPSD]
 rect m1 -7.1 [expr {$y - 0.15}] -6.0 [expr {$y + 0.15}]
 rect m1 -18.25 [expr {$y - 0.15}] -17.0 [expr {$y + 0.15}]
 rect m1 -12.5 [expr {$y - 0.15}] -11.45 [expr {$y + 0.15}]
-rect m1 6.5 [expr {$y - 0.15}] 7.75 [expr {$y + 0.15}]
-rect m1 9.5 [expr {$y - 0.15}] 11.05 [expr {$y + 0.15}]
 
 # buses, metal4, each pin reaching its bus by a metal3 riser:
 # {net} then pins {x y layer} where layer 1 is a gate bar or resistor pad and 2 a strap
@@ -445,12 +440,10 @@ set buses [list \
     TUNE  [concat [pin XMSW 0 -0.35]  [pin XMC 1]  [pin XMCL 1]  [pin XMF 1] \
               -9.0 [expr {$floor_y - 2.04}] 2] \
     PS    [concat [pin XMPSD 1]  [pin XMPD 6 -0.35]  [pin XMSP 15]  [pin XMPM 8 -0.35]] \
-    CLKSB [concat [bar XMPRE -28.49]  [bar XMPSD -6.95]  [bar XMDIS -2.49]  [bar XMSP -4.5] \
-              [pin XKD1 0]  [pin XKD2 0]] \
+    CLKSB [concat [bar XMPRE -28.49]  [bar XMPSD -6.95]  [bar XMDIS -2.49]  [bar XMSP -4.5]] \
     CLKS  [concat -32.0 $bus(CLKS) 2  32.0 $bus(CLKS) 2  [bar XMSW -24.0] \
               30.5 [expr {$start_y - 4.0}] 4] \
-    VC    [concat [bar XMC -18.1]  [bar XMCL -14.75]  [bar XKD1 7.6]  [bar XKD2 10.9] \
-              -28.5 $cap_pin 4] \
+    VC    [concat [bar XMC -18.1]  [bar XMCL -14.75]  -28.5 $cap_pin 4] \
     VCF   [concat [bar XMF -11.6]  25.0 $cap_pin 4]]
 foreach {net pins} $buses {
     set y $bus($net)

@@ -20,7 +20,7 @@ module velkick_model_tb;
                          .b0(b0), .b1(b1));
 
   velkick_model #(.PARAMS("model.params"), .STEP_PS(STEP_PS)) dut (
-    .clk(clk), .b0(b0), .b1(b1), .rst_n(rst_n), .vc(vc), .vcf(vcf), .vdd(vdd), .vi(vi), .vq(vq));
+    .clk(clk), .b0(b0), .b1(b1), .rst_n(rst_n), .vc(vc), .vcf(vcf), .vi(vi), .vq(vq));
 
   // CLOCK
   // the written clk ramps through each edge, so its 50% point falls on the logic edge

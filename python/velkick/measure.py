@@ -724,25 +724,6 @@ def measure_typ(record, continuous=None, slope=None):
     return report
 
 
-def measure_calexit(record):
-    """The 17-symbol sequence after calibration, at the codes that the bench's own search found."""
-    record.require("clk", "b0", "b1", "ip", "in", "qp", "qn", "cal")
-    pulses = record.measured
-    report = Report()
-    late = [pulse for pulse in pulses
-            if np.interp(pulse.t0, record.time, record.column("cal")) > record.vdd / 2]
-    if late:
-        report.fail("symbols_ok", f"CAL is still high at {late[0].label()}")
-        return report
-
-    phase_figures(report, record, pulses)
-    report.add("f_ghz", lambda: mean_frequency(record, pulses))
-    report.add("f_err_pct", lambda: frequency_error(mean_frequency(record, pulses)))
-    report.add("settle_ns", lambda: max(settling_time(record, pulse) for pulse in pulses) / NS)
-    report.order(["symbols_ok", "phase_err_deg", "f_ghz", "f_err_pct", "settle_ns"] + PHASE_NAMES)
-    return report
-
-
 def measure_mc(record):
     record.require("clk", "b0", "b1", "ip", "in", "qp", "qn")
     pulses = record.measured
@@ -936,210 +917,6 @@ def measure_powerup(record):
     return report
 
 
-# TUNING DAC
-
-DAC_FINE_CODES = (0, 31, 63)
-DAC_CODES = [(coarse, fine) for coarse in range(64) for fine in DAC_FINE_CODES]
-DAC_TRANSFER_COLUMNS = ["v-sweep", "vc", "vcf", "idd", "iload"]
-DAC_SETTLE_COLUMNS = ["time", "vc", "step"]
-DAC_PIN_COLUMNS = ["v-sweep", "vc", "vcf", "vcpin", "vcfpin", "idd", "iload", "iloadf"]
-DAC_SWEEP_STEP = 0.5  # a code, then the same code loaded
-DAC_SWEEP_TOLERANCE = 1e-6
-DAC_LEAST_LOAD_STEP = 0.5e-6  # A, between the unloaded and the loaded point
-DAC_FIGURES = ["min_step_mv", "vc_min_v", "vc_max_v", "vcf_v", "rout_kohm", "string_ua",
-               "carry_min_lsb", "carry_max_lsb"]
-
-
-@dataclass
-class DacTransfer:
-    vc: np.ndarray  # at each of DAC_CODES, unloaded
-    vcf: np.ndarray
-    supply: np.ndarray
-    resistance: np.ndarray
-
-    def at(self, code):
-        return float(self.vc[DAC_CODES.index(code)])
-
-
-def read_dac_table(path, names):
-    """Columns of a table written by ngspice's wrdata with one scale and vector names."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise MeasureError(f"{path}: empty file, no column names")
-    number, header = numbered[0]
-    header = [name.lower() for name in header]
-    if header != names:
-        raise MeasureError(f"{path}:{number}: columns {' '.join(header)}, "
-                           f"expected {' '.join(names)}")
-    rows = []
-    for number, fields in numbered[1:]:
-        if len(fields) != len(names):
-            raise MeasureError(
-                f"{path}:{number}: {len(fields)} values in a row of {len(names)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric value") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: non-finite value")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def dac_transfer(path):
-    table = read_dac_table(path, DAC_TRANSFER_COLUMNS)
-    sweep = table["v-sweep"]
-    expected = DAC_SWEEP_STEP * np.arange(2 * len(DAC_CODES))
-    if sweep.size != expected.size:
-        raise MeasureError(f"{path}: {sweep.size} sweep points, expected {expected.size}, "
-                           f"two for each of {len(DAC_CODES)} codes")
-    bad = np.nonzero(np.abs(sweep - expected) > DAC_SWEEP_TOLERANCE)[0]
-    if bad.size:
-        raise MeasureError(f"{path}: sweep point {bad[0] + 1} is {sweep[bad[0]]:.6g}, "
-                           f"expected {expected[bad[0]]:.6g}")
-
-    current = table["iload"][1::2] - table["iload"][0::2]
-    low = int(np.argmin(current))
-    if current[low] < DAC_LEAST_LOAD_STEP:
-        raise MeasureError(f"{path}: the load steps VC's current by {1e6 * current[low]:.4g} uA at "
-                           f"code {DAC_CODES[low]}, under {1e6 * DAC_LEAST_LOAD_STEP:.4g} uA")
-    resistance = (table["vc"][1::2] - table["vc"][0::2]) / current
-    return DacTransfer(table["vc"][0::2], table["vcf"][0::2], table["idd"][0::2], resistance)
-
-
-def carry_steps(transfer):
-    """Rise from (DC, 63) to (DC + 1, 0) in fine steps of coarse code DC, for DC up to 62."""
-    steps = []
-    for coarse in range(63):
-        fine_step = (transfer.at((coarse, 63)) - transfer.at((coarse, 0))) / 63
-        if fine_step <= 0:
-            raise MeasureError(f"VC does not rise from fine code 0 to 63 at coarse code {coarse}")
-        steps.append((transfer.at((coarse + 1, 0)) - transfer.at((coarse, 63))) / fine_step)
-    return np.array(steps)
-
-
-def dac_settling(path, transfer, vdd):
-    """Time from each edge of the full-scale coarse step until VC stays within half a fine step
-    of the code's value in the transfer."""
-    table = read_dac_table(path, DAC_SETTLE_COLUMNS)
-    time, vc, step = table["time"], table["vc"], table["step"]
-    bad = np.nonzero(np.diff(time) <= 0)[0]
-    if bad.size:
-        raise MeasureError(f"{path}: time does not increase at data row {bad[0] + 2}")
-    rises = crossings(time, step, vdd / 2, True)
-    falls = crossings(time, step, vdd / 2, False)
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise MeasureError(f"{path}: the coarse step rises {rises.size} and falls {falls.size} "
-                           f"times, expected one rise and then one fall")
-
-    band = vdd / 4096 / 2
-    times = []
-    for start, stop, code in ((rises[0], falls[0], (63, 0)), (falls[0], time[-1], (0, 0))):
-        final = transfer.at(code)
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError(f"{path}: fewer than two points from {start / NS:.4f} to "
-                               f"{stop / NS:.4f} ns")
-        window, values = time[inside], vc[inside]
-        if abs(values[-1] - final) > band:
-            raise MeasureError(
-                f"{path}: VC ends {1e6 * (values[-1] - final):.4g} uV from its value at code "
-                f"{code}, outside half a fine step ({1e6 * band:.4g} uV), by {stop / NS:.4f} ns")
-        times.append(settle_into_band(window, values, final, band) - start)
-    return max(times)
-
-
-def dac_pins(path, loaded_path):
-    """Largest pin path resistance with TSEL low, and the supply current."""
-    free = read_dac_table(path, DAC_PIN_COLUMNS)
-    loaded = read_dac_table(loaded_path, DAC_PIN_COLUMNS)
-    if free["v-sweep"].size != loaded["v-sweep"].size or np.any(
-            np.abs(free["v-sweep"] - loaded["v-sweep"]) > DAC_SWEEP_TOLERANCE):
-        raise MeasureError(f"{path} and {loaded_path} sweep the pins over different points")
-
-    worst = 0.0
-    for node, pin, name in (("vc", "vcpin", "iload"), ("vcf", "vcfpin", "iloadf")):
-        current = loaded[name] - free[name]
-        low = int(np.argmin(current))
-        if current[low] < DAC_LEAST_LOAD_STEP:
-            raise MeasureError(
-                f"{loaded_path}: the load steps {node}'s current by {1e6 * current[low]:.4g} uA "
-                f"at {free['v-sweep'][low]:.4g} V, less than {1e6 * DAC_LEAST_LOAD_STEP:.4g} uA")
-        drop = (loaded[node] - loaded[pin]) - (free[node] - free[pin])
-        worst = max(worst, float(np.max(drop / current)))
-    return worst, 1e6 * float(np.max(free["idd"]))
-
-
-def measure_dac(transfer_path, settle_path, pins_path, loaded_pins_path, vdd):
-    report = Report()
-    try:
-        transfer = dac_transfer(transfer_path)
-    except MeasureError as error:
-        for name in DAC_FIGURES + ["settle_ns"]:
-            report.fail(name, error)
-    else:
-        steps = np.diff(transfer.vc)
-
-        def carry(pick):
-            return pick(carry_steps(transfer))
-
-        report.add("min_step_mv", lambda: 1e3 * steps.min())
-        report.add("vc_min_v", lambda: transfer.at((0, 0)))
-        report.add("vc_max_v", lambda: transfer.at((63, 63)))
-        report.add("vcf_v", lambda: np.mean(transfer.vcf))
-        report.add("rout_kohm", lambda: transfer.resistance.max() / 1e3)
-        report.add("string_ua", lambda: 1e6 * transfer.supply.max())
-        report.add("carry_min_lsb", lambda: carry(np.min))
-        report.add("carry_max_lsb", lambda: carry(np.max))
-        report.add("settle_ns", lambda: dac_settling(settle_path, transfer, vdd) / NS)
-        low = int(np.argmin(steps))
-        report.notes.append(f"smallest step from code {DAC_CODES[low]} to {DAC_CODES[low + 1]}")
-
-    try:
-        pin_resistance, off_current = dac_pins(pins_path, loaded_pins_path)
-    except MeasureError as error:
-        for name in ("pin_ohm", "off_ua"):
-            report.fail(name, error)
-    else:
-        report.add("pin_ohm", lambda: pin_resistance)
-        report.add("off_ua", lambda: off_current)
-    return report
-
-
-def main_dac(argv):
-    parser = argparse.ArgumentParser(prog="velkick.measure dac",
-                                     description="Figures of the tuning DAC's bench.")
-    parser.add_argument("transfer", help="the code sweep, each code unloaded and then loaded")
-    parser.add_argument("settle", help="the full-scale coarse step and back")
-    parser.add_argument("pins", help="the pin sweep with TSEL low")
-    parser.add_argument("loaded_pins", help="the same, with VC and VCF loaded")
-    parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
-    arguments = parser.parse_args(argv)
-
-    try:
-        vdd = supply_voltage(arguments.vdd)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    report = measure_dac(arguments.transfer, arguments.settle, arguments.pins,
-                         arguments.loaded_pins, vdd)
-    for note in report.notes:
-        print(f"note: {note}")
-    for name, value in report.figures.items():
-        print(f"{name} = {value:.6g}")
-    for line in report.errors:
-        print(f"error: {line}", file=sys.stderr)
-    return 1 if report.errors else 0
-
-
 # COMMAND LINE
 
 def load(path, vdd, lead=0, open_last=False, after=None):
@@ -1184,13 +961,9 @@ def supply_voltage(text):
 
 
 def main(argv=None):
-    words = sys.argv[1:] if argv is None else list(argv)
-    if words[:1] == ["dac"]:
-        return main_dac(words[1:])
     parser = argparse.ArgumentParser(prog="velkick.measure",
                                      description="Figures of a Velkick bench run from its waves.")
-    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup", "push", "mctop",
-                                          "calexit"))
+    parser.add_argument("bench", choices=("typ", "mc", "tune", "ring", "powerup", "push", "mctop"))
     parser.add_argument("files", nargs="+")
     parser.add_argument("--vdd", help="supply voltage in V (default $SIGNOFF_VDD)")
     parser.add_argument("--lead", type=int, default=0, help="lead-in pulses to leave out")
@@ -1203,7 +976,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     counts = {"typ": (2, 2), "mc": (1, 1), "tune": (2, None), "ring": (1, 1), "powerup": (1, 1),
-              "push": (2, 2), "mctop": (1, 1), "calexit": (1, 1)}
+              "push": (2, 2), "mctop": (1, 1)}
     least, most = counts[arguments.bench]
     if len(arguments.files) < least or (most is not None and len(arguments.files) > most):
         wanted = f"{least} or more" if most is None else str(least)
@@ -1238,8 +1011,6 @@ def main(argv=None):
             report = measure_push(*records)
         elif arguments.bench == "mctop":
             report = measure_mctop(records[0])
-        elif arguments.bench == "calexit":
-            report = measure_calexit(records[0])
         else:
             report = measure_powerup(records[0])
     except MeasureError as error:

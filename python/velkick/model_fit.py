@@ -174,9 +174,6 @@ NAMES = ("f_max_ghz", "f_floor_ghz", "f_coarse_ghz", "f_fine_ghz", "v_th", "slop
          "delay_ns", "rise_ns",
          "off_delay_ns", "fall_ns", "amp_i_mv", "amp_q_mv", "quad_deg")
 
-# written only when a DAC fit gives them; the model takes an ideal DAC without them
-DAC_IDEAL = {"dac_gain": 1.0, "dac_offset_v": 0.0}
-
 
 def phase_name(symbol, prior):
     return f"phase_{symbol}_after_{prior}"
@@ -190,12 +187,6 @@ def write_params(path, params, phases, header):
         if value is None or not math.isfinite(value):
             raise FitError(f"parameter {name} has no finite value")
         lines.append(f"{name} {value:.9g}")
-    for name in DAC_IDEAL:
-        if name not in params:
-            continue
-        if params[name] is None or not math.isfinite(params[name]):
-            raise FitError(f"parameter {name} has no finite value")
-        lines.append(f"{name} {params[name]:.9g}")
     for symbol in range(4):
         for prior in range(4):
             if (symbol, prior) not in phases:

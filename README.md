@@ -24,12 +24,7 @@ whose sign sets that stage's start state, which gives four carrier phases 90 deg
                                                 │
                                                 ▼
                                           IP IN QP QN
-
- CAL ──► vk_startup: holds the clock high inside the macro
 ```
-
-The tuning DAC of the frequency lock (vk_dac) is built and benched as a block, and is not yet wired
-into the macro. The carrier prescaler is not built yet (see signoff/pending).
 
 ## Results
 
@@ -136,7 +131,6 @@ crossings in doc/crossings.md, and mismatch by block in doc/mismatch.md.
 | VCF | input | 0.1 to 1.1 V | fine tune, mid-scale 0.6 V, decoupled inside the macro |
 | VDT | input | 0 to 1.2 V | tail skew, 1.03 V at every corner (24 to 35 ps between CLK+ and CLK-) |
 | IP, IN, QP, QN | output | | buffer outputs; vQ = QP - QN lags vI = IP - IN by 90 degrees |
-| CAL | input | CMOS | high: calibration, the ring runs continuously (tails, bias and buffers on), FDIV counts, CLK keeps running and no symbol is sent; the next pulse after CAL falls is sent as usual |
 
 The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees.
 

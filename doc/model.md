@@ -56,29 +56,3 @@ the tuning points at VC = 0.1 and 1.1 V repeat two runs of the tune bench.
 
 The preceding-symbol dependence, the quadrature angle and the envelope enter the EVM. Phase noise,
 supply noise and VC ripple are not modelled.
-
-## Calibration mode and the tuning DAC
-
-With TSEL high the model takes VC and VCF from the codes instead of the pins. VC is
-dac_gain vdd (64 DC + DF) / 4096 + dac_offset_v, and VCF is the same transfer at mid-scale (code
-2048), so both go through the fitted f(VC, VCF). dac_gain and dac_offset_v are optional in the
-parameter file. Without them the DAC is ideal (gain 1, offset 0 V). An unknown TSEL selects the pins,
-and unknown codes under a high TSEL stop the run.
-
-While CAL is high the carrier runs continuously, CLK sends no symbol, and FDIV toggles every eight
-carrier periods, starting low at the rising edge of CAL. A change of TSEL, DC, DF, VC, VCF or vdd
-retunes the carrier at once with its phase continuous, because the DAC's settling is left to the
-search logic's wait. When CAL falls the ring stops, or runs on to the falling edge if CLK is high,
-and the next pulse keeps the last symbol sent before CAL as its preceding symbol. FDIV is low while
-CAL is low and unknown while CAL is unknown.
-
-| port | direction | note |
-|---|---|---|
-| tsel | input | high: VC and VCF from the DAC; default low |
-| cal | input | high: continuous carrier, FDIV runs; default low |
-| dc[5:0], df[5:0] | input | coarse and fine codes; default 0 |
-| vdd | input, real | across the DAC string; default 1.2 V |
-| fdiv | output | carrier / 16 |
-
-benches/velkick_model_cal_tb.sv checks these in the logic bench, and its failures are added to the
-sequencer bench's in logic.failures.

@@ -200,29 +200,3 @@ What the attempts show for the rows that stay open:
 - A tune device of a quarter of the landed gate area in saturation cuts the kick to a third
   (A, C), not to the 0.2 mV that the lock budget asks for at 19 GHz/V. A dummy device or a still
   smaller reference current is needed as well.
-
-## Adopted: charge dummies on CLKSB
-The kick is the tune devices' channel charge. Between pulses the switch is open and their drains sit
-at VSS with a full channel; at the edge the switch lifts the drain and part of the channel charge
-leaves the gate, so VC rises. Two dummies, one beside each tune device, have gate on VC and source
-and drain on CLKSB. Between pulses CLKSB is at VDD and the dummies have no channel; at the edge
-CLKSB falls and their channels form at the same gate drive as the tune devices, so they draw the
-charge back. A third of the tune device's area would cancel a device in saturation. Both scale with
-VC minus the threshold, so the cancellation follows VC and the process corner.
-
-Runs: the typ bench at the corner, with the two dummies added to vk_core as extracted at 9ad993f
-(scratch copies of the run folder). "offset" is pulse_offset_pct and f the pulses' mean carrier
-after the bench's own VC search.
-
-| dummies (share of a third) | corner | offset (%) | f (GHz) | VC in the pulse against rest (mV) |
-|---|---|---|---|---|
-| none | typ | 0.95 | 3.978 | +4.7 |
-| 1 (7 um and 1 um) | typ | 0.30 | 4.005 | -3.4 |
-| 2 (14 um and 2 um) | typ | 1.26 | 4.025 | -7.5 |
-| 0.75 (5.2 um and 0.75 um) | typ | 0.013 | 3.998 | -2.2 |
-| 0.75 | fast_cold | 0.14 | 3.995 | -2.0 |
-| 0.75 | slow_cold | 0.031 | 4.001 | -2.8 |
-
-The largest excursion of VC is now negative and short: CLKSB falls about 50 ps before TUNE rises,
-so the dummies draw their charge first. What the carrier sees, the mean over the pulse, is within
-0.15% of the settled carrier at every corner that was run. 0.75 of a third is drawn.
