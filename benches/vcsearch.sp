@@ -5,25 +5,20 @@ set vclo = 0.1
 set vchi = 1.1
 set flo = 0
 set fhi = 0
-set bracket = 0
+set lotried = 0
+set hitried = 0
 set step = 0
 alterparam tune = 1
 
-* BRACKET, THEN EIGHT STEPS
+* EIGHT STEPS
 * f comes from eight periods after the first rising zero crossing past t0 + 1.0 ns. Each step
 * holds CLK high for 8 ns but stops at 4.4 ns: a carrier above 4.0 GHz has its ninth crossing by
 * 4.28 ns, so a pulse without one by then is too slow, whatever it does later. Any carrier above
 * 3.8 GHz is read in full, which covers both ends of the final bracket.
-repeat 10
-  if $step = 0
-    let vctry = 0.1
-  else
-    if $step = 1
-      let vctry = 1.1
-    else
-      let vctry = ($vclo + $vchi) / 2
-    end
-  end
+* The ends of the range, 0.1 and 1.1 V, are not run. An end of the final bracket that no step
+* has tried is one of them, and then 4.0 GHz lies outside f(0.1 V) to f(1.1 V).
+repeat 8
+  let vctry = ($vclo + $vchi) / 2
   set vctry = "$&vctry"
   alterparam vcset = $vctry
   reset
@@ -42,26 +37,14 @@ repeat 10
     let fast = 1
   end
   set ftry = "$&ftry"
-  if $step = 0
-    set flo = $ftry
-    if fast = 1
-      set bracket = 1
-    end
-  end
-  if $step = 1
+  if fast = 1
+    set vchi = $vctry
     set fhi = $ftry
-    if fast = 0
-      set bracket = 2
-    end
-  end
-  if $step > 1
-    if fast = 1
-      set vchi = $vctry
-      set fhi = $ftry
-    else
-      set vclo = $vctry
-      set flo = $ftry
-    end
+    set hitried = 1
+  else
+    set vclo = $vctry
+    set flo = $ftry
+    set lotried = 1
   end
   echo "search step $step at vc $vctry: tcb $&tcb tce $&tce f $ftry fast $&fast"
   let step = $step + 1
@@ -71,6 +54,13 @@ end
 * SECANT STEP
 * The final bracket is 3.9 mV wide, so a straight line between its ends misses the curve by
 * far less than the frequency reading resolves.
+set bracket = 0
+if $lotried = 0
+  set bracket = 1
+end
+if $hitried = 0
+  set bracket = 2
+end
 let vcfound = ($vclo + $vchi) / 2
 if $bracket = 0
   if $flo > 0
@@ -86,7 +76,7 @@ else
   if $bracket = 3
     echo "Error: VC search, no carrier read at the slow end of the final bracket, VC = $vclo V"
   else
-    echo "Error: VC search, 4.0 GHz is not inside f(0.1 V) to f(1.1 V) (bracket $bracket: 1 too fast at 0.1 V, 2 too slow at 1.1 V)"
+    echo "Error: VC search, 4.0 GHz is not inside f(0.1 V) to f(1.1 V) (bracket $bracket: 1 every step too fast, 2 every step too slow)"
   end
 end
 alterparam tune = 0

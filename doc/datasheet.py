@@ -16,6 +16,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +31,10 @@ END = "<!-- end of results -->"
 
 PLOT_SIZE = (7.0, 3.4)  # inches at 100 dpi
 PLOT_DPI = 100
+# corner colours of the mismatch bars leave out red, which marks a miss
+MISMATCH_COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown", "tab:pink",
+                    "tab:olive", "tab:cyan", "tab:gray"]
+MISS_COLOUR = "tab:red"
 LAYOUT_WIDTH = 900  # px, as make plot draws it
 TEXT_WIDTH = 100
 IDLE_TARGET_DEG = 4.0
@@ -322,15 +327,33 @@ class Records:
         return value
 
     def samples(self, row):
-        found = {}
+        path = self.folder / "spec/values.csv"
+        corners = self.config.row_corners(row)
+        found = {corner: {} for corner in corners}
         for (name, where), (value, _) in self.values.items():
             match = SAMPLE.match(where)
-            if name == row.name and match:
-                found[int(match.group(2))] = (match.group(1), where, value)
-        if sorted(found) != list(range(1, row.samples + 1)):
-            raise DatasheetError(f"{self.folder / 'spec/values.csv'}: row {row.name} holds samples "
-                                 f"{sorted(found)}, expected 1 to {row.samples}")
-        return [found[index] for index in range(1, row.samples + 1)]
+            if name != row.name or not match:
+                continue
+            if match.group(1) not in found:
+                raise DatasheetError(f"{path}: row {row.name} holds {where}, but its corners are "
+                                     f"{', '.join(corners)}")
+            found[match.group(1)][int(match.group(2))] = (where, value)
+
+        expected = range(1, row.samples + 1)
+        for corner, numbers in found.items():
+            missing = [str(index) for index in expected if index not in numbers]
+            extra = [str(index) for index in sorted(numbers) if index not in expected]
+            problems = []
+            if not numbers:
+                problems.append("holds no sample")
+            elif missing:
+                problems.append(f"lacks sample {', '.join(missing)}")
+            if extra:
+                problems.append(f"holds sample {', '.join(extra)}")
+            if problems:
+                raise DatasheetError(f"{path}: row {row.name} at {corner} should hold samples 1 to "
+                                     f"{row.samples}, but {' and '.join(problems)}")
+        return {corner: [found[corner][index] for index in expected] for corner in corners}
 
     def run_folder(self, bench, where):
         folder = self.folder / "spec" / bench / where.replace(" ", "_")
@@ -532,9 +555,9 @@ def collect_rows(records, sheet, sources):
         verdict, pending = row_verdict(records, row)
         if row.samples:
             samples = records.samples(row)
-            places = [where for _, where, _ in samples]
-            cells = {where: Cell(value, row.margin(value)) for _, where, value in samples}
-            result = RowResult(row, cells, verdict, pending, sources.bench(row.bench, places))
+            cells = {where: Cell(value, row.margin(value))
+                     for found in samples.values() for where, value in found}
+            result = RowResult(row, cells, verdict, pending, sources.bench(row.bench, list(cells)))
             sheet.mismatch.append(result)
             sheet.mismatch_samples[row.name] = samples
             continue
@@ -722,18 +745,28 @@ def plot_constellation(record, path):
 def plot_mismatch(result, samples, path):
     row = result.row
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    numbers = np.arange(1, len(samples) + 1)
-    values = np.array([value for _, _, value in samples])
-    colours = ["tab:blue" if row.margin(value) >= 0 else "tab:red" for value in values]
-    axes.bar(numbers, values, color=colours)
+    numbers = np.arange(1, row.samples + 1)
+    width = 0.8 / len(samples)
+    handles = []
+    for index, (corner, found) in enumerate(samples.items()):
+        colour = MISMATCH_COLOURS[index % len(MISMATCH_COLOURS)]
+        values = [value for _, value in found]
+        colours = [colour if row.margin(value) >= 0 else MISS_COLOUR for value in values]
+        axes.bar(numbers + (index - (len(samples) - 1) / 2) * width, values, width, color=colours)
+        handles.append(Patch(color=colour, label=corner))
+    if any(cell.margin < 0 for cell in result.cells.values()):
+        handles.append(Patch(color=MISS_COLOUR, label="miss"))
     for bound in (row.maximum, row.minimum):
         if bound is not None:
-            axes.axhline(bound, color="black", ls="--", lw=0.9, label=f"limit {fmt_limit(bound)}")
+            handles.append(axes.axhline(bound, color="black", ls="--", lw=0.9,
+                                        label=f"limit {fmt_limit(bound)}"))
+    highest = max(cell.value for cell in result.cells.values())
     axes.set_xticks(numbers)
-    axes.set_xlabel(f"mismatch sample at {samples[0][0]}")
+    axes.set_xlabel("mismatch sample")
     axes.set_ylabel(f"{row.figure} ({row.unit})" if row.unit else row.figure)
-    axes.set_ylim(0, 1.15 * max(values.max(), row.maximum or 0))
-    axes.legend(fontsize=7, loc="upper right")
+    axes.set_ylim(0, 1.15 * max(highest, row.maximum or 0))
+    axes.legend(handles=handles, fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.0),
+                ncol=len(handles), frameon=False)
     figure.tight_layout()
     save(figure, path)
 
@@ -864,11 +897,31 @@ def idle_phase_note(sheet):
 
 def mismatch_summary(result, samples):
     row = result.row
-    values = [cell.value for cell in result.cells.values()]
-    misses = sum(1 for cell in result.cells.values() if cell.margin < 0)
-    return (f"{row.name} ({row.figure}) at {len(samples)} fixed-seed mismatch samples at "
-            f"{samples[0][0]} runs from {fmt(min(values))} to {fmt(max(values))} {row.unit} "
-            f"against {row.limit_text()}, and {misses} of {len(samples)} samples miss.")
+    spans = []
+    for corner, found in samples.items():
+        cells = [result.cells[where] for where, _ in found]
+        values = [cell.value for cell in cells]
+        misses = sum(1 for cell in cells if cell.margin < 0)
+        spans.append((corner, with_unit(f"from {fmt(min(values))} to {fmt(max(values))}", row.unit),
+                      misses))
+    if len(spans) == 1:
+        corner, span, misses = spans[0]
+        return (f"{row.name} ({row.figure}) at {row.samples} fixed-seed mismatch samples at "
+                f"{corner} runs {span} against {row.limit_text()}, and {misses} of {row.samples} "
+                "samples miss.")
+    parts = [f"{span} at {corner} ({misses} of {row.samples} miss)"
+             for corner, span, misses in spans]
+    return (f"{row.name} ({row.figure}) at {row.samples} fixed-seed mismatch samples a corner "
+            f"runs {words(parts)}, against {row.limit_text()}.")
+
+
+def mismatch_table(result, samples):
+    row = result.row
+    header = ["sample"] + [f"{corner} ({row.unit})" if row.unit else corner for corner in samples]
+    lines = [[str(index + 1)] + [cell_text(result.cells[found[index][0]])
+                                 for found in samples.values()]
+             for index in range(row.samples)]
+    return table(header, lines)
 
 
 def intro():
@@ -949,12 +1002,7 @@ def datasheet_text(sheet, pulse, pulse_count, images):
                 f"{result.source} netlist in {run}, and the row's sign-off result is "
                 f"{result.verdict}.",
                 "", f"![{row.name} of the mismatch samples]({images['mismatch'][row.name]})", ""]
-        lines = []
-        for index, cell in enumerate(result.cells.values(), 1):
-            margin = (fmt(cell.margin) if cell.margin >= 0
-                      else f"**miss by {fmt(-cell.margin)}**")
-            lines.append([str(index), fmt(cell.value), margin])
-        out += table(["sample", f"value ({row.unit})", "margin"], lines)
+        out += mismatch_table(result, samples)
 
     out += ["", "## Model", "",
             "The real-number model is fitted at each corner to the transistor tuning points of "

@@ -338,3 +338,9 @@ with vk_core extracted.
        9 of 20 at ss, 1.32 V, -20 C do; a bias that does not follow the supply is still the cure.
      - Bench ``mctop`` (one 8 ns pulse at VC = 1.1 V a sample); the project's row
        ``top_carrier_mismatch`` at fast_cold and at ss, 1.32 V, -20 C.
+   * - R26
+     - Under mismatch the phase steps miss 8 deg at fast_hot and slow_cold.
+     - blocks phase_mismatch
+     - Not fixed. The ring couples I and Q while the latches inject
+       (``doc/attempts/vk_startup-phase-mismatch.md``).
+     - Bench ``mc``, 20 samples at every corner.

@@ -52,6 +52,15 @@ VALUES = {
     ("settling", "slow"): (1.2, "ns"),
 }
 CELLS = "* The cells of bench {bench}\n* vk_core, extracted by Magic\n* vk_bufin\n"
+MISMATCH = """
+[[spec]]
+name = "phase_mismatch"
+figure = "mc.phase_err_deg"
+max = 8
+unit = "deg"
+samples = 3
+corners = {corners}
+"""
 
 
 def make_records(tmp_path, values=VALUES):
@@ -79,6 +88,28 @@ def make_records(tmp_path, values=VALUES):
             (folder / "post.log").write_text("f_ghz = 3.98745\n")
             (folder / "run.log").write_text("vc_v = 0.555\n")
     return records, datasheet.Config(config)
+
+
+def make_mismatch(tmp_path, corners, samples):
+    values = dict(VALUES)
+    for corner, found in samples.items():
+        for index, value in enumerate(found, 1):
+            values["phase_mismatch", f"{corner} sample {index}"] = (value, "deg")
+    records, _ = make_records(tmp_path, values)
+    with open(tmp_path / "limits.toml", "a") as handle:
+        handle.write(MISMATCH.format(corners=json.dumps(corners)))
+    with open(tmp_path / "config.toml", "a") as handle:
+        handle.write('\n[[bench]]\nname = "mc"\ndeck = "benches/mc.sp"\npost = "measure mc"\n')
+
+    report = json.loads((records / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "phase_mismatch", "status": "fail"})
+    (records / "report.json").write_text(json.dumps(report))
+    for row, where in values:
+        if row == "phase_mismatch":
+            folder = records / "spec/mc" / where.replace(" ", "_")
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(CELLS.format(bench="mc"))
+    return records, datasheet.Config(tmp_path / "config.toml")
 
 
 def rows_of(records, config):
@@ -120,6 +151,46 @@ def test_readme_value_marks_a_miss_only_where_it_misses(tmp_path):
     text = "\n".join(datasheet.results_table(sheet, margins=False))
 
     assert "| tuning_high | >= 4.5 GHz | 6.63 | **4.11 (miss)** | extracted vk_core |" in text
+
+
+# MISMATCH SAMPLES
+
+@pytest.mark.parametrize("corners", [["typ", "slow"], ["slow", "typ"]])
+def test_mismatch_corners_keep_their_own_samples(tmp_path, corners):
+    samples = {"slow": [8.45, 0.71, 9.2], "typ": [2.5, 3.25, 1.5]}
+    sheet = rows_of(*make_mismatch(tmp_path, corners, samples))
+    result = sheet.mismatch[0]
+    found = sheet.mismatch_samples["phase_mismatch"]
+    spans = {"slow": "from 0.710 to 9.20 deg at slow (2 of 3 miss)",
+             "typ": "from 1.50 to 3.25 deg at typ (0 of 3 miss)"}
+
+    assert list(found) == corners
+    assert datasheet.mismatch_summary(result, found) == (
+        "phase_mismatch (mc.phase_err_deg) at 3 fixed-seed mismatch samples a corner runs "
+        f"{spans[corners[0]]} and {spans[corners[1]]}, against <= 8 deg.")
+    table = datasheet.mismatch_table(result, found)
+    assert table[0] == f"| sample | {corners[0]} (deg) | {corners[1]} (deg) |"
+    cells = {"slow": "**8.45, miss by 0.450**", "typ": "2.50 (5.50)"}
+    assert table[2] == f"| 1 | {cells[corners[0]]} | {cells[corners[1]]} |"
+    datasheet.plot_mismatch(result, found, tmp_path / "mismatch.png")
+    assert (tmp_path / "mismatch.png").stat().st_size > 0
+
+
+def test_mismatch_corner_short_of_a_sample_fails(tmp_path):
+    samples = {"typ": [2.5, 3.25, 1.5], "slow": [8.45, 0.71]}
+    with pytest.raises(datasheet.DatasheetError, match="at slow should hold samples 1 to 3, "
+                       "but lacks sample 3"):
+        rows_of(*make_mismatch(tmp_path, ["typ", "slow"], samples))
+
+
+def test_mismatch_at_one_corner_reads_as_before(tmp_path):
+    sheet = rows_of(*make_mismatch(tmp_path, ["slow"], {"slow": [8.45, 0.71, 9.2]}))
+    result = sheet.mismatch[0]
+
+    assert datasheet.mismatch_summary(result, sheet.mismatch_samples["phase_mismatch"]) == (
+        "phase_mismatch (mc.phase_err_deg) at 3 fixed-seed mismatch samples at slow runs from "
+        "0.710 to 9.20 deg against <= 8 deg, and 2 of 3 samples miss.")
+    assert result.source == "extracted vk_core"
 
 
 # MISSING AND GARBLED RECORDS

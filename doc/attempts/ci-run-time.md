@@ -56,3 +56,13 @@ VC search at five corners, two 8 ns slope pulses in each typ run, and 40 mismatc
 tune bench into typ, which already searches VC, because a search in tune would have run again in
 the crossings configuration and under both planted faults that aim at tune. No bench was shortened
 to win back the time, because every cut tried earlier moved the figures.
+
+## Mismatch at every corner
+The phase_mismatch row now runs its 20 samples at all five corners, four times the mismatch runs of
+before. A sample at a fast corner took about 6.5 minutes of CPU and one at a slow corner about
+3.5 (scratch `signoff sim` runs of the mc bench with eight runs sharing the machine), and each
+sample spends about two thirds of that in its own VC search. The search no longer runs the ends of
+the range, 0.1 and 1.1 V, before its eight bisection steps. Those steps try the same VC values as
+before, and an end of the final bracket that no step tried shows that 4.0 GHz lies outside the range,
+so every figure is unchanged and the step at 1.1 V, the slowest to simulate at the fast corners, is
+saved in every bench that searches.
