@@ -62,10 +62,15 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/vk_core.gds doc/vk_core_layout.png 900 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # the model's fit and figures at every corner; the typical corner's parameters feed the logic bench
+# The row model_shipped reads the committed parameters, so it misses in the run that replaces a stale
+# file and at every corner but typ. The copy therefore waits for the typical fit alone, and the rows
+# are judged by make check.
 MODEL_RUNS := build/signoff/velkick.sim.model/spec/model
 model: layout
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) 2>&1 | tee runs/model.log; exit $${PIPESTATUS[0]}
+	rm -f $(MODEL_RUNS)/typ/model.params
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) 2>&1 | tee runs/model.log
+	test -s $(MODEL_RUNS)/typ/model.params
 	{ echo "# copied by make model from its run at typ; do not edit"; cat $(MODEL_RUNS)/typ/model.params; } > model/velkick_typ.params
 
 # doc/datasheet.md, its plots and the README's results from the last whole signoff run; RUN names it

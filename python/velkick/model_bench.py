@@ -1,6 +1,7 @@
 """Model bench: the transistors at one corner, the model's fit to them, and the model's figures."""
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,7 @@ EVM_SYMBOLS = 1000
 EVM_LEAD = 2
 EVM_CHUNK = 50  # pulses a slice; interpolation over the whole record is slow
 WORKERS = 4  # ngspice runs at once, one thread each, each in its own folder
+SHIPPED_PARAMS = Path("model/velkick_typ.params")  # written by make model
 
 # The de Bruijn cycle after a 00 sends every ordered pair of symbols once. It is cut into four
 # pulse runs of four pulses, each behind two lead-ins: the reset symbol 00 and the symbol that
@@ -315,6 +317,13 @@ def main(argv=None):
         # the model: the check point, then the PRBS run
         model_run(root, folder, vdd, *CHECK_POINT, "model_check.txt", long_pulse=True)
         f_model = frequency_of(folder / "model_check.txt", vdd)
+
+        # the model with the parameters that the project ships, at the same check point
+        shipped = folder / "shipped"
+        shipped.mkdir(exist_ok=True)
+        shutil.copyfile(root / SHIPPED_PARAMS, shipped / "model.params")
+        model_run(root, shipped, vdd, *CHECK_POINT, "model_check.txt", long_pulse=True)
+        f_shipped = frequency_of(shipped / "model_check.txt", vdd)
         model_run(root, folder, vdd, vc_carrier, model_fit.CHECK_VCF, "model_prbs.txt",
                   symbols=EVM_SYMBOLS)
         evm = measure.error_vector_magnitude(*prbs_amplitudes(folder / "model_prbs.txt", vdd))
@@ -324,10 +333,12 @@ def main(argv=None):
 
     figures = {
         "freq_err_pct": 100 * abs(f_model - f_transistors) / f_transistors,
+        "shipped_freq_err_pct": 100 * abs(f_shipped - f_transistors) / f_transistors,
         "evm_pct": evm,
         "fine_ratio": model_fit.fine_ratio(params),
         "f_model_ghz": f_model,
         "f_transistors_ghz": f_transistors,
+        "f_shipped_ghz": f_shipped,
         "vc_carrier_v": vc_carrier,
         "f_pulses_ghz": f_pulses,
         "fit_rms_pct": params["fit_rms_pct"],
