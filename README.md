@@ -188,5 +188,7 @@ doc/vk_core_layout.png from the built layout with layout/plot.py.
 
 `make model` runs the model bench at the five corners (runs/model.log) and copies the typical
 corner's fitted parameters to model/velkick_typ.params, which the sequencer's logic bench reads.
+The model bench holds the model with that committed file within 3% of the transistors at typ, so a
+design change that moves the carrier needs `make model` again.
 `make datasheet RUN="..."` writes doc/datasheet.md, its plots and the results table above from the
 records of the last `make signoff` in build/signoff/velkick, naming the run given in RUN.

@@ -26,7 +26,10 @@ inverters' own top frequency (doc/attempts/model-frequency-form.md).
 
 Every parameter comes from the model bench (python/velkick/model_bench.py) at the corner, which
 writes model.params in its run folder. Nothing is typed in. model/velkick_typ.params is the file
-from the typical corner, copied by `make model` for the sequencer's logic bench.
+from the typical corner, copied by `make model` for the sequencer's logic bench. The same bench also
+runs the model with that committed file at VC = VCF = 0.6 V and holds it to the transistors within
+3% at typ (the project's row model_shipped), so `make model` must be run again after any change
+that moves the carrier.
 
 | parameter | from |
 |---|---|
