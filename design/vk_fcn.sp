@@ -50,7 +50,7 @@ XCKB VB CLKS cap_cmim w=14u l=14u
 * DECOUPLING
 * Each edge kicks a few fC into VC through the coarse device as TUNE rises. In a continuous run the
 * kicks pile up on the DAC's 10 kohm, and after a long idle they have drained away. About 2.4 pF
-* (24 ns) keeps that difference to about 2 degrees at typical. VCF has a device 15 times smaller.
+* (24 ns) holds each kick on VC to a few mV. VCF has a device 15 times smaller.
 XCVC VC VSS cap_cmim w=40u l=40u
 XCVCF VCF VSS cap_cmim w=20u l=20u
 .ends vk_fcn

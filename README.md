@@ -134,6 +134,10 @@ crossings in doc/crossings.md, and mismatch by block in doc/mismatch.md.
 
 The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees.
 
+VC, VCF and VDT must have settled into the macro's decoupling (10 kohm into about 2.4 pF on VC,
+24 ns a time constant) before the first pulse, and RST_N must be released before it. The startup
+figure is taken with them applied before the supply ramps.
+
 ## Layout of the project
 
 | folder | contents |
