@@ -4,6 +4,28 @@ The phase of each symbol is set by the order and spacing in which the four tail 
 two latches on. Anything that moves one tail line's edge against another's moves the start state,
 so the step error under mismatch comes mostly from the timing of the tail lines, not from the ring.
 
+## At the corners
+The sign-off mc bench (20 fixed-seed samples a corner, vk_core extracted, the rest schematic) in the
+CI run of commit c538663 on a clean clone (runs/signoff.log) gave these phase errors. Each sample's
+VC was searched on the sample itself in that run.
+
+| corner | phase_err_deg | samples over 8 deg |
+|---|---|---|
+| typ | 0.76 to 7.66 | 0 of 20 |
+| slow_hot | 1.45 to 6.36 | 0 of 20 |
+| slow_cold | 0.71 to 8.45 | 1 of 20 |
+| fast_hot | 2.93 to 13.0 | 12 of 20 |
+| fast_cold | 1.69 to 9.41 | 3 of 20 |
+
+The spread is largest at the fast corners, where the steps follow the early tail lines' turn-on
+times by about 5 degrees a picosecond against about 3 at typ and slow_cold. The stages are already
+biased while the latches inject, so the ring couples I and Q during the injection and the start
+state is a race between the two latches. The cause and the attempts are in
+doc/attempts/vk_startup-phase-mismatch.md. The breakdown below was taken at typical only.
+
+The mc bench now runs every sample at the corner's VC for 4.0 GHz with nominal devices, as the typ
+bench finds it, with no trim a sample. The run above still searched VC on each sample.
+
 ## Breakdown by block
 Runs: scratch copies of the mc bench at typical, schematic, VC fixed at 0.547 V instead of
 searched, with the kit's mismatch models and mismatch switched off (mm_ok = 0) in every device
@@ -45,7 +67,7 @@ same two nodes. What each line adds after the muxes is not shared, and that is w
 The first row is the signoff mc run of the earlier core, whose log the next run replaced. The other
 two are the scratch runs described above, with every block drawing its mismatch. The signoff mc run
 of the last row's design gave 1.1 to 7.8 degrees with the schematic core (runs/mc-schematic.log)
-and 1.4 to 6.4 degrees with the core extracted (runs/signoff.log).
+and 1.4 to 6.4 degrees with the core extracted as it was then drawn.
 
 A single driver had made the first half period slow at VC = 1.1 V at the slow corners, because
 the tails fired before the bias was up (doc/attempts/vk_core-slow-corners.md, attempt 7). The

@@ -66,3 +66,19 @@ the range, 0.1 and 1.1 V, before its eight bisection steps. Those steps try the 
 before, and an end of the final bracket that no step tried shows that 4.0 GHz lies outside the range,
 so every figure is unchanged and the step at 1.1 V, the slowest to simulate at the fast corners, is
 saved in every bench that searches.
+
+A shorter search in the mc bench alone, five bisection steps instead of eight, was tried to win
+back more time. At typ its first step at 0.6 V read no frequency (3.67 GHz has no ninth crossing by
+4.4 ns), and the final bracket kept that end, so the secant had no reading to work from and the
+search would have failed. The 4.4 ns reading needs a final bracket narrow enough that its slow end
+lies above 3.8 GHz, which at 15 GHz/V takes seven steps or more. The mc bench keeps the eight
+steps of every other bench.
+
+The clean-clone CI run of commit c538663, with the mc bench searching VC on each of its 100 samples,
+took longer than the 120 minutes that CI allows: after 112 minutes the macro's configuration was
+still running mctop and push, with the planted faults still to come. The mc bench now takes each
+corner's VC for 4.0 GHz with nominal devices from a table, as the typ bench's search finds it, and
+trims no sample, which is how the specification takes its errors. That leaves the 25 ns pulse run
+alone, less than half of a sample's run before. Two samples at fast_hot and two at slow_cold read
+3.89, 8.36, 2.57 and 4.29 deg against 4.05, 9.16, 2.56 and 4.29 deg with the search (`signoff sim`,
+scratch). The table must be set again whenever the design moves the carrier.
