@@ -163,14 +163,11 @@ the chip machine. Only a run of `signoff run` whose last line is SIGNOFF PASS is
 SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, `bash .ci/run` installs what the project uses and runs the tests and the whole
-sign-off. On 8 cores that took 45.2 minutes and 329 CPU minutes (commit 9ad993f on a clean clone,
-runs/signoff.log), over the 30 minutes that the specification aims at: the push and mctop benches,
-the tuning slope and the mismatch samples at the top of the range added about 145 CPU minutes
-(doc/attempts/ci-run-time.md). That run's verdict was FAIL because signoff/pending still listed the
-row top_carrier_mismatch, which the run met (no sample of 20 without a carrier at fast_cold); the row
-was removed from the list. Its four planted faults were all caught. The next commit, 2caa5b6,
-passed `bash .ci/run` on a clean clone in 38.0 minutes and 275 CPU minutes, with SIGNOFF OPEN on
-velkick and crossings and SIGNOFF PASS on vk_core.
+sign-off. With phase_mismatch at all five corners and VC searched on each of its 100 samples, the
+clean-clone run of commit c538663 on 8 cores took longer than the 120 minutes that CI allows, and
+far longer than the 30 minutes that the specification aims at (doc/attempts/ci-run-time.md). The mc
+bench now runs each sample at the corner's VC for 4.0 GHz, which takes less than half the time a
+sample, and no clean-clone run of that tree has been timed yet.
 
 The two commands are:
 
