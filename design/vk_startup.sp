@@ -10,12 +10,12 @@ XSP CLKS CLKSB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=10  ; CLKS must rise ahead 
 * Both halves are driven straight from the pin and have the same stack. The fixed foot is held
 * on by VDD, the other is starved by VDT. VDT sits near the top of the range (1.03 V) so that
 * the starved foot stays close to triode and its delay tracks the fixed half over the corners.
-XFP clkp_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; pulls the mux inputs up on the falling edge
-XFN clkp_b CLK footp VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; drives two TGs and two line buffers
+XFP clkp_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; turn-off edge into the phase driver
+XFN clkp_b CLK footp VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; drives one phase driver of 144u of gate
 XFS footp VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     ; twice the input width, little stack penalty
 XMP clkm_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; same as XFP
 XMN clkm_b CLK footm VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; same as XFN
-XMS footm VDT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4     ; sets 24 to 35 ps of skew at VDT = 1.03 V
+XMS footm VDT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4     ; 31 to 35 ps of skew at VDT = 1.03 V, 42 to 58 ps at the tails
 
 * VDT DECOUPLING
 XCDT VDT VSS cap_cmim w=20u l=20u                         ; about 0.6 pF, holds the edge kicks on VDT to a few mV
@@ -45,37 +45,33 @@ XC0B sel0b VSS cap_cmim w=8u l=8u
 XC1A sel1 VSS cap_cmim w=8u l=8u
 XC1B sel1b VSS cap_cmim w=8u l=8u
 
-* MULTIPLEXERS
-* The muxes pass the inverted clocks and the line drivers below restore the polarity. While CLK is
-* low every mux node sits at VDD, so a select change cannot lift a tail line. The TGs are twice
-* the width that speed alone needs, to hold the tail timing against mismatch.
-XIPAN ckip_b sel0 clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4      ; carries the falling edge that starts the pulse
-XIPAP ckip_b sel0b clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8    ; carries the turn-off edge
-XIPBN ckip_b sel0b clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XIPBP ckip_b sel0 clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XINAN ckin_b sel0b clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XINAP ckin_b sel0 clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XINBN ckin_b sel0 clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XINBP ckin_b sel0b clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XQPAN ckqp_b sel1 clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XQPAP ckqp_b sel1b clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XQPBN ckqp_b sel1b clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XQPBP ckqp_b sel1 clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XQNAN ckqn_b sel1b clkp_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XQNAP ckqn_b sel1 clkp_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
-XQNBN ckqn_b sel1 clkm_b VSS sg13_lv_nmos w=12u l=0.13u ng=4
-XQNBP ckqn_b sel1b clkm_b VDD sg13_lv_pmos w=24u l=0.13u ng=8
+* CLOCK PHASE DRIVERS
+* One driver a clock phase, shared by the two latches, so that the early lines of I and Q take
+* their edge from one device and only the transmission gates below lie apart in each line's path.
+* Each drives two tail gates of 24u through the muxes, and the drains of four TGs.
+XCPP CLKP clkp_b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24  ; 48u for each tail gate it drives
+XCPN CLKP clkp_b VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+XCMP CLKM clkm_b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24
+XCMN CLKM clkm_b VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
-* TAIL LINE DRIVERS
-* One inverter a line, drawn wide, because the drive of each tail line is what mismatch moves: a
-* tapered chain of three inverters spread the phase steps over 3.4 to 16 degrees in 20 samples,
-* with these drivers and muxes they gave 1.1 to 8.1 degrees.
-XIPP CKIP ckip_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12  ; tail gates of 24u
-XIPN CKIP ckip_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6   ; half width, the fall is less critical
-XINP CKIN ckin_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
-XINN CKIN ckin_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
-XQPP CKQP ckqp_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
-XQPN CKQP ckqp_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
-XQNP CKQN ckqn_b VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12
-XQNN CKQN ckqn_b VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+* MULTIPLEXERS
+* Each tail line always carries CLK+ or CLK-. While CLK is low both phases sit at VSS, so a select
+* change cannot lift a tail line. With 30 to 40 fF of tail gate behind it, a TG's on-resistance
+* adds a few picoseconds, so its mismatch moves its line by a small part of that.
+XIPAN CKIP sel0 CLKP VSS sg13_lv_nmos w=12u l=0.13u ng=4      ; carries the turn-off edge
+XIPAP CKIP sel0b CLKP VDD sg13_lv_pmos w=24u l=0.13u ng=8    ; carries the rising edge that starts the pulse
+XIPBN CKIP sel0b CLKM VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XIPBP CKIP sel0 CLKM VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XINAN CKIN sel0b CLKP VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XINAP CKIN sel0 CLKP VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XINBN CKIN sel0 CLKM VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XINBP CKIN sel0b CLKM VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQPAN CKQP sel1 CLKP VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQPAP CKQP sel1b CLKP VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQPBN CKQP sel1b CLKM VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQPBP CKQP sel1 CLKM VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQNAN CKQN sel1b CLKP VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQNAP CKQN sel1 CLKP VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XQNBN CKQN sel1 CLKM VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XQNBP CKQN sel1b CLKM VDD sg13_lv_pmos w=24u l=0.13u ng=8
 .ends vk_startup

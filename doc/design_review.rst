@@ -119,9 +119,9 @@ from its layout (``runs/signoff.log``), unless a row says otherwise.
      - Phase steps under mismatch spread to 31 deg.
      - blocks phase_mismatch
      - Mismatch switched on one block at a time showed the tail-line drivers and muxes in
-       ``vk_startup`` to dominate; one wide driver a line and wider muxes. Breakdown in
-       ``doc/mismatch.md``.
-     - Bench ``mc``, 20 samples (1.4 to 6.4 deg; 1.1 to 7.8 deg with the schematic core).
+       ``vk_startup`` to dominate; one driver a clock phase, shared by both latches, with wide
+       muxes last (R26). Breakdown in ``doc/mismatch.md``.
+     - Bench ``mc``, 20 samples at every corner (R26).
    * - R15
      - The port table gave VDT = 0.6 V while the benches and ``vk_startup`` use 1.03 V.
      - a user sets the wrong skew
@@ -339,10 +339,10 @@ with vk_core extracted.
      - Bench ``mctop`` (one 8 ns pulse at VC = 1.1 V a sample); the project's row
        ``top_carrier_mismatch`` at fast_cold and at ss, 1.32 V, -20 C.
    * - R26
-     - Under mismatch the phase steps miss 8 deg at fast_hot and slow_cold.
+     - Under mismatch the phase steps miss 8 deg at fast_hot, fast_cold and slow_cold.
      - blocks phase_mismatch
-     - Not fixed. The ring couples I and Q while the latches inject
-       (``doc/attempts/vk_startup-phase-mismatch.md``).
+     - One driver a clock phase, shared by both latches, and the TGs last, so the early lines of I
+       and Q differ only by their TGs (``doc/attempts/vk_startup-phase-mismatch.md``).
      - Bench ``mc``, 20 samples at every corner.
    * - R27
      - The committed typical model parameters were older than the design, 24.8% off the transistors.

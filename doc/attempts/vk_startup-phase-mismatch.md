@@ -2,9 +2,10 @@
 
 ## What failed
 
-The mc bench at every corner (20 fixed-seed samples, vk_core extracted, the rest schematic, `signoff
-sim` of the mc bench one corner at a time) misses 8 degrees in 12 of 20 samples at fast_hot (2.93 to
-13.0 deg) and in 1 of 20 at slow_cold (0.71 to 8.45 deg). Every sample decodes its four symbols.
+The mc bench at every corner (20 fixed-seed samples, vk_core extracted, the rest schematic, VC
+searched on each sample) in the CI run of c538663 missed 8 degrees in 12 of 20 samples at fast_hot
+(2.93 to 13.0 deg), 3 of 20 at fast_cold (1.69 to 9.41 deg) and 1 of 20 at slow_cold (0.71 to
+8.45 deg). Every sample decoded its four symbols.
 
 ## Cause
 
@@ -50,17 +51,46 @@ a race between the two latches, not by two decided signs.
    carrier period overshoots to 1.12 V against 0.53 V settled, so the pulse has no crossing at half
    its peak envelope. The bias then starts with the latches already decided and the stage starve
    devices fully on.
-3. The multi-finger devices of the tail lines drawn as instances of their own (two fingers each),
-   because the kit's mismatch model draws one gate-length deviation of 2 nm for each instance,
-   whatever its number of fingers, while Magic extracts every finger of the drawn core as an
-   instance. Two fast_hot samples ran (5.15 and 3.41 deg) before the run was stopped. At slow_cold
-   every run, with mismatch and without, stopped at 21 ns with "timestep too small" on the buffer
-   strap's probe, at the clock edge of the last pulse. The same deck with the landed vk_startup runs
-   through. The spread was not measured, so this attempt tells nothing yet.
+3. The multi-finger devices drawn as instances of their own, because the kit's mismatch model
+   draws one gate-length deviation of 2 nm for each instance, whatever its width or number of
+   fingers, while Magic extracts every finger of the drawn core as an instance. `signoff sim` of
+   the mc bench at fast_hot, 20 samples, VC from the corner table (the landed circuit: 2.90 to
+   13.3 deg, 12 over 8):
 
-## What is left
+   | split | phase_err_deg | over 8 deg |
+   |---|---|---|
+   | line drivers and muxes, two fingers an instance | 1.13 to 12.4 | 5 of 20 |
+   | line drivers and muxes, one finger an instance | 2.99 to 14.5 | 9 of 20 |
 
-The injection must finish before the ring couples the latches. That wants the stage starve devices
-off at the edge (VBI resting at VDD, as the first plan had it, with the settling that this costs
-won back elsewhere) or a start-up network that holds VB low until the later tail has fired. Both
-touch vk_fcn and so the drawn core, and neither was tried. The row stays open in signoff/pending.
+   The step sigmas fell by a fifth only, so the gate-length draw is not what spreads the lines. The
+   threshold and mobility draws, which the kit scales with each instance's area, average the same
+   over the fingers whether they are split or not.
+
+   With the skew pair split as well, every slow_cold run stopped at 21 ns with "timestep too
+   small" on the buffer strap's probe. A scratch copy of that deck ran through with a 4 ps largest
+   step instead of 5 ps, and with the skew pair split alone, or the drivers and muxes alone, the
+   slow_cold run ran through: ngspice's step control at the clock breakpoint, not the circuit.
+
+## Fix
+
+Each tail line had its own TG and its own driver after the skew pair, so the early lines of I and
+Q took their edges through four devices that drew their mismatch apart. The muxes now come last:
+one driver a clock phase (96u/48u) after each half of the skew pair, shared by both latches, and
+the TGs pass its edge straight onto the tail gates. The two early lines then differ only by their
+TGs, whose on-resistance with 30 to 40 fF of tail gate is a few picoseconds. `signoff sim` of the
+mc bench, 20 samples a corner, VC from the corner table, vk_core extracted:
+
+| corner | landed circuit, fast_hot only | shared phase drivers |
+|---|---|---|
+| typ | | 1.39 to 4.87 |
+| slow_hot | | 0.41 to 5.03 |
+| slow_cold | | 1.18 to 7.34 |
+| fast_hot | 2.90 to 13.3 (12 over 8) | 1.02 to 4.78 |
+| fast_cold | | 1.22 to 5.13 |
+
+The step sigmas at fast_hot fell from 5.4 to 7.6 deg to 1.6 to 2.0 deg. The first tail line switches
+20 ps earlier at fast_hot (119 against 139 ps after the bench clock starts to rise), and the early
+and late lines lie 42 to 58 ps apart at the corners, against 70 ps at fast_hot before (scratch
+copies of the mc deck with nominal devices). The skew pair's own outputs lie 31 to 35 ps apart (56
+ps at fast_hot before), since it no longer drives the TGs. At slow_cold the core's own draw remains
+(7.3 deg worst).
