@@ -10,12 +10,12 @@ XSP CLKS CLKSB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=10  ; CLKS must rise ahead 
 * Both halves are driven straight from the pin and have the same stack. The fixed foot is held
 * on by VDD, the other is starved by VDT. VDT sits near the top of the range (1.03 V) so that
 * the starved foot stays close to triode and its delay tracks the fixed half over the corners.
-XFP clkp_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; turn-off edge into the phase driver
-XFN clkp_b CLK footp VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; drives one phase driver of 144u of gate
+XFP clkp_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; turn-off edge into the phase chain
+XFN clkp_b CLK footp VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; drives the first inverter of its phase chain
 XFS footp VDD VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8     ; twice the input width, little stack penalty
 XMP clkm_b CLK VDD VDD sg13_lv_pmos w=20u l=0.13u ng=6    ; same as XFP
 XMN clkm_b CLK footm VSS sg13_lv_nmos w=16u l=0.13u ng=4  ; same as XFN
-XMS footm VDT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4     ; 31 to 35 ps of skew at VDT = 1.03 V, 42 to 58 ps at the tails
+XMS footm VDT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4     ; sets the skew of the tail lines at VDT = 1.03 V
 
 * VDT DECOUPLING
 XCDT VDT VSS cap_cmim w=20u l=20u                         ; about 0.6 pF, holds the edge kicks on VDT to a few mV
@@ -46,13 +46,24 @@ XC1A sel1 VSS cap_cmim w=8u l=8u
 XC1B sel1b VSS cap_cmim w=8u l=8u
 
 * CLOCK PHASE DRIVERS
-* One driver a clock phase, shared by the two latches, so that the early lines of I and Q take
+* One chain a clock phase, shared by the two latches, so that the early lines of I and Q take
 * their edge from one device and only the transmission gates below lie apart in each line's path.
-* Each drives two tail gates of 24u through the muxes, and the drains of four TGs.
-XCPP CLKP clkp_b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24  ; 48u for each tail gate it drives
-XCPN CLKP clkp_b VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XCMP CLKM clkm_b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24
-XCMN CLKM clkm_b VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
+* The chain is three inverters, so that the tails fire after the bias is up: one inverter straight
+* after the skew pair fired them before VB and VBI had risen, and at VC = 1.1 V the first carrier
+* period then ran to more than twice the settled envelope at typ and the slow corners. Its first
+* inverter loads each skew half as the 54u that keeps the tail lines 26 to 32 ps apart.
+XDP1 clkp_c clkp_b VDD VDD sg13_lv_pmos w=36u l=0.13u ng=12
+XDN1 clkp_c clkp_b VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
+XDP2 clkp_d clkp_c VDD VDD sg13_lv_pmos w=72u l=0.13u ng=24  ; tapered by two
+XDN2 clkp_d clkp_c VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12
+XCPP CLKP clkp_d VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24    ; 48u for each tail gate it drives
+XCPN CLKP clkp_d VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12    ; and the drains of four TGs
+XEP1 clkm_c clkm_b VDD VDD sg13_lv_pmos w=36u l=0.13u ng=12  ; the same for CLK-
+XEN1 clkm_c clkm_b VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
+XEP2 clkm_d clkm_c VDD VDD sg13_lv_pmos w=72u l=0.13u ng=24
+XEN2 clkm_d clkm_c VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12
+XCMP CLKM clkm_d VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24
+XCMN CLKM clkm_d VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
 
 * MULTIPLEXERS
 * Each tail line always carries CLK+ or CLK-. While CLK is low both phases sit at VSS, so a select
