@@ -119,8 +119,8 @@ from its layout (``runs/signoff.log``), unless a row says otherwise.
      - Phase steps under mismatch spread to 31 deg.
      - blocks phase_mismatch
      - Mismatch switched on one block at a time showed the tail-line drivers and muxes in
-       ``vk_startup`` to dominate; one driver a clock phase, shared by both latches, with wide
-       muxes last (R26). Breakdown in ``doc/mismatch.md``.
+       ``vk_startup`` to dominate; one driver chain a clock phase, shared by both latches, with
+       wide muxes last (R26). Breakdown in ``doc/mismatch.md``.
      - Bench ``mc``, 20 samples at every corner (R26).
    * - R15
      - The port table gave VDT = 0.6 V while the benches and ``vk_startup`` use 1.03 V.
@@ -334,16 +334,16 @@ with vk_core extracted.
      - Under mismatch, 4 of 20 samples at fast_cold have no carrier at VC = 1.1 V, and the VC
        search then fails its bracket.
      - a fifth of the dies have a dead top at a corner
-     - Partly fixed. With the short coarse device of R16 none of 20 samples at fast_cold stops, but
-       9 of 20 at ss, 1.32 V, -20 C do; a bias that does not follow the supply is still the cure.
+     - With the short coarse device of R16 none of 20 samples at fast_cold stops, and with the
+       shared tail drivers of R26 none of 20 at ss, 1.32 V, -20 C, where 9 did.
      - Bench ``mctop`` (one 8 ns pulse at VC = 1.1 V a sample); the project's row
        ``top_carrier_mismatch`` at fast_cold and at ss, 1.32 V, -20 C.
    * - R26
-     - Under mismatch the phase steps miss 8 deg at fast_hot, fast_cold and slow_cold.
+     - Under mismatch the steps miss 8 deg at three corners.
      - blocks phase_mismatch
-     - One driver a clock phase, shared by both latches, and the TGs last, so the early lines of I
-       and Q differ only by their TGs (``doc/attempts/vk_startup-phase-mismatch.md``).
-     - Bench ``mc``, 20 samples at every corner.
+     - Partly fixed. Shared driver chains, TGs last: I's and Q's early lines differ only by their
+       TGs. Slow_cold still misses (``doc/attempts/vk_startup-phase-mismatch.md``).
+     - Bench ``mc`` at every corner.
    * - R27
      - The committed typical model parameters were older than the design, 24.8% off the transistors.
      - the shipped model misleads its users

@@ -140,7 +140,7 @@ crossings in doc/crossings.md, and mismatch by block in doc/mismatch.md.
 | RST_N | input | CMOS | low clears the symbol register to 00 |
 | VC | input | 0.1 to 1.1 V | coarse tune, decoupled inside the macro |
 | VCF | input | 0.1 to 1.1 V | fine tune, mid-scale 0.6 V, decoupled inside the macro |
-| VDT | input | 0 to 1.2 V | tail skew, 1.03 V at every corner (31 to 35 ps between the skew pair's outputs, 42 to 58 ps between the early and late tail lines, in nominal scratch copies of the mc bench: doc/attempts/vk_startup-phase-mismatch.md) |
+| VDT | input | 0 to 1.2 V | tail skew, 1.03 V at every corner (15 to 17 ps between the skew pair's outputs, 23 to 32 ps between the early and late tail lines, in nominal scratch copies of the mc bench with vk_core extracted: doc/attempts/vk_startup-phase-mismatch.md) |
 | IP, IN, QP, QN | output | | buffer outputs; vQ = QP - QN lags vI = IP - IN by 90 degrees |
 
 The symbol map is b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees.

@@ -5,32 +5,33 @@ two latches on. Anything that moves one tail line's edge against another's moves
 so the step error under mismatch comes mostly from the timing of the tail lines, not from the ring.
 
 ## At the corners
-The sign-off mc bench (20 fixed-seed samples a corner, vk_core extracted, the rest schematic) in the
-CI run of commit c538663 on a clean clone (runs/signoff.log) gave these phase errors. Each sample's
-VC was searched on the sample itself in that run.
+The sign-off mc bench (20 fixed-seed samples a corner, vk_core extracted, the rest schematic, each
+sample at the corner's VC for 4.0 GHz with nominal devices, untrimmed) in RUNNAME gave these phase
+errors.
 
 | corner | phase_err_deg | samples over 8 deg |
 |---|---|---|
-| typ | 0.76 to 7.66 | 0 of 20 |
-| slow_hot | 1.45 to 6.36 | 0 of 20 |
-| slow_cold | 0.71 to 8.45 | 1 of 20 |
-| fast_hot | 2.93 to 13.0 | 12 of 20 |
-| fast_cold | 1.69 to 9.41 | 3 of 20 |
+| typ | 1.39 to 4.87 | 0 of 20 |
+| slow_hot | 0.41 to 5.03 | 0 of 20 |
+| slow_cold | 1.18 to 7.34 | 0 of 20 |
+| fast_hot | 1.02 to 4.78 | 0 of 20 |
+| fast_cold | 1.22 to 5.13 | 0 of 20 |
 
-The spread is largest at the fast corners, where the steps follow the early tail lines' turn-on
-times by about 5 degrees a picosecond against about 3 at typ and slow_cold. The stages are already
-biased while the latches inject, so the ring couples I and Q during the injection and the start
-state is a race between the two latches. The cause and the attempts are in
-doc/attempts/vk_startup-phase-mismatch.md. The breakdown below was taken at typical only.
-
-The mc bench now runs every sample at the corner's VC for 4.0 GHz with nominal devices, as the typ
-bench finds it, with no trim a sample. The run above still searched VC on each sample.
+The steps follow the early tail lines' turn-on times by about 5 degrees a picosecond at the fast
+corners and about 3 at typ and slow_cold, because the stages are already biased while the latches
+inject and the ring couples I and Q during the injection. The early lines of I and Q therefore take
+their edge from one driver a clock phase, shared by both latches, and differ only by their
+transmission gates, whose on-resistance with the tail gate is a few picoseconds. At slow_cold the
+core's own draw sets the worst sample. The cause and the attempts are in
+doc/attempts/vk_startup-phase-mismatch.md.
 
 ## Breakdown by block
-Runs: scratch copies of the mc bench at typical, schematic, VC fixed at 0.547 V instead of
-searched, with the kit's mismatch models and mismatch switched off (mm_ok = 0) in every device
-outside the block named. Eight seeds (1, 3, 5, 7, 13, 14, 19, 20). The core then had three-inverter
-tail-line drivers. With no mismatch anywhere the error is about 1.8 degrees.
+This breakdown was taken at typical only, with a TG and a driver chain of its own on each tail line,
+before the drivers were shared; it is why they were. Runs: scratch copies of the mc bench at
+typical, schematic, VC fixed at 0.547 V instead of searched, with the kit's mismatch models and
+mismatch switched off (mm_ok = 0) in every device outside the block named. Eight seeds (1, 3, 5, 7,
+13, 14, 19, 20). Each line then had a chain of three inverters. With no mismatch anywhere the error
+is about 1.8 degrees.
 
 | mismatch in | phase_err_deg over the eight seeds |
 |---|---|
@@ -63,6 +64,7 @@ same two nodes. What each line adds after the muxes is not shared, and that is w
 | three tapered inverters, 3u/6u to 18u/36u | 3u/6u | 3.4 to 16.0 (signoff mc, 8 of 20 over 8) |
 | one inverter, 18u/36u | 6u/12u | 0.9 to 10.6 (1 over 8) |
 | one inverter, 24u/48u | 12u/24u | 1.1 to 8.1 (1 over 8) |
+| one inverter a clock phase, 48u/96u, shared, the muxes after it | 12u/24u | 1.39 to 4.87 (signoff mc in RUNNAME, 0 over 8) |
 
 The first row is the signoff mc run of the earlier core, whose log the next run replaced. The other
 two are the scratch runs described above, with every block drawing its mismatch. The signoff mc run

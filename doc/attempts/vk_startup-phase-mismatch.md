@@ -71,26 +71,50 @@ a race between the two latches, not by two decided signs.
    step instead of 5 ps, and with the skew pair split alone, or the drivers and muxes alone, the
    slow_cold run ran through: ngspice's step control at the clock breakpoint, not the circuit.
 
+4. One driver a clock phase, shared by both latches, with the muxes last. Each tail line had its
+   own TG and its own driver after the skew pair, so the early lines of I and Q took their edges
+   through four devices that drew their mismatch apart. Here one driver a clock phase (96u/48u)
+   followed each half of the skew pair and the TGs passed its edge straight onto the tail gates,
+   so the two early lines differ only by their TGs, whose on-resistance with 30 to 40 fF of tail
+   gate is a few picoseconds. `signoff sim` of the mc bench, 20 samples a corner, VC from the
+   corner table, vk_core extracted:
+
+   | corner | landed circuit | shared driver |
+   |---|---|---|
+   | typ | | 1.39 to 4.87 |
+   | slow_hot | | 0.41 to 5.03 |
+   | slow_cold | | 1.18 to 7.34 |
+   | fast_hot | 2.90 to 13.3 (12 over 8) | 1.02 to 4.78 |
+   | fast_cold | | 1.22 to 5.13 |
+
+   The step sigmas at fast_hot fell from 5.4 to 7.6 deg to 1.6 to 2.0 deg, and the typ bench met
+   every row it met before at the five corners. But the tails now fired 20 to 50 ps earlier (119
+   against 139 ps after the bench clock starts to rise at fast_hot, in nominal scratch copies of
+   the mc deck), ahead of VB and VBI. The CI run of b55f9ae, stopped once it had failed, read no
+   frequency at VC = 1.1 V at typ, slow_hot and slow_cold in the tune and ring benches: the first
+   carrier period ran to more than twice the settled envelope (2.15 times at typ and 2.25 at
+   slow_cold, in scratch copies of the tune deck), and a crossing counts only where the envelope
+   is at half its peak. A smaller shared driver (48u/24u) fired the tails earlier still, since it
+   loads the skew pair less.
+
 ## Fix
 
-Each tail line had its own TG and its own driver after the skew pair, so the early lines of I and
-Q took their edges through four devices that drew their mismatch apart. The muxes now come last:
-one driver a clock phase (96u/48u) after each half of the skew pair, shared by both latches, and
-the TGs pass its edge straight onto the tail gates. The two early lines then differ only by their
-TGs, whose on-resistance with 30 to 40 fF of tail gate is a few picoseconds. `signoff sim` of the
-mc bench, 20 samples a corner, VC from the corner table, vk_core extracted:
+Each phase has a shared chain of three inverters (36u/18u, 72u/36u, 96u/48u), so that the tails
+fire after the bias is up, as they did before, and the muxes stay last. In scratch copies of the
+tune deck at VC = 1.1 V (nominal devices):
 
-| corner | landed circuit, fast_hot only | shared phase drivers |
+| | typ | slow_cold |
 |---|---|---|
-| typ | | 1.39 to 4.87 |
-| slow_hot | | 0.41 to 5.03 |
-| slow_cold | | 1.18 to 7.34 |
-| fast_hot | 2.90 to 13.3 (12 over 8) | 1.02 to 4.78 |
-| fast_cold | | 1.22 to 5.13 |
+| first period against the settled envelope, one shared driver | 2.15 | 2.25 |
+| the same, three-inverter chain | 1.58 | 1.48 |
+| the same, the landed circuit before | 1.69 | 1.54 |
+| early tail at half supply after the clock source rises, chain (ps) | 170 | 230 |
+| VB when the early tail crosses half supply, chain (V) | 0.37 | 0.33 |
+| VB then, one shared driver (V) | 0.07 | 0.05 |
 
-The step sigmas at fast_hot fell from 5.4 to 7.6 deg to 1.6 to 2.0 deg. The first tail line switches
-20 ps earlier at fast_hot (119 against 139 ps after the bench clock starts to rise), and the early
-and late lines lie 42 to 58 ps apart at the corners, against 70 ps at fast_hot before (scratch
-copies of the mc deck with nominal devices). The skew pair's own outputs lie 31 to 35 ps apart (56
-ps at fast_hot before), since it no longer drives the TGs. At slow_cold the core's own draw remains
-(7.3 deg worst).
+In nominal scratch copies of the mc deck the chain's tail lines lie 23 to 32 ps apart at the five
+corners, and the skew pair's own outputs 15 to 17 ps. `signoff sim` of the mc bench with
+the chain, 20 samples, VC from the corner table: fast_hot 0.51 to 5.43 deg (none over 8), slow_cold
+1.49 to 9.69 deg (1 of 20 over 8, the next 7.9 deg). With the tails held until the bias is up, the
+ring couples I and Q during the injection again, and at slow_cold that and the core's own draw
+spread the steps past the limit in one sample. The row stays open.
