@@ -48,10 +48,10 @@ XC1B sel1b VSS cap_cmim w=8u l=8u
 * CLOCK PHASE DRIVERS
 * One chain a clock phase, shared by the two latches, so that the early lines of I and Q take
 * their edge from one device and only the transmission gates below lie apart in each line's path.
-* The chain is three inverters, so that the tails fire after the bias is up: one inverter straight
-* after the skew pair fired them before VB and VBI had risen, and at VC = 1.1 V the first carrier
-* period then ran to more than twice the settled envelope at typ and the slow corners. Its first
-* inverter loads each skew half with the 54u that keeps the tail lines 23 to 32 ps apart.
+* The chain is three inverters so that the tails fire after VB and VBI have risen: with one, the
+* first carrier period at VC = 1.1 V runs to more than twice the settled envelope at typ and the
+* slow corners. Its first inverter loads each skew half with the 54u that keeps the tail lines 23
+* to 32 ps apart.
 XDP1 clkp_c clkp_b VDD VDD sg13_lv_pmos w=36u l=0.13u ng=12
 XDN1 clkp_c clkp_b VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 XDP2 clkp_d clkp_c VDD VDD sg13_lv_pmos w=72u l=0.13u ng=24  ; tapered by two
