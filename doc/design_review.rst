@@ -341,8 +341,8 @@ with vk_core extracted.
    * - R26
      - Under mismatch the steps miss 8 deg at three corners.
      - blocks phase_mismatch
-     - Partly fixed. Shared driver chains, TGs last: I's and Q's early lines differ only by their
-       TGs. Slow_cold still misses (``doc/attempts/vk_startup-phase-mismatch.md``).
+     - Shared driver chains with the TGs last; CLKS rises with the early tails; a CKN plate
+       matches the tail lines' loads (``doc/attempts/vk_startup-phase-mismatch.md``).
      - Bench ``mc`` at every corner.
    * - R27
      - The committed typical model parameters were older than the design, 24.8% off the transistors.

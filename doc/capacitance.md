@@ -65,5 +65,9 @@ extra capacitance to the rail does no harm.
 
 ## Tail lines
 
-CKIP and CKQP carry 3.8 fF, CKIN and CKQN 2.7 fF (before 4.7 and 3.9 fF). The P line feeds two tail
-cells and runs 0.8 um further, so the pair still differs by about 1 fF.
+The P line feeds two tail cells and runs 0.8 um further, beside the tap row, so on its own the N line
+carries about 1 fF less (2.74 against 3.80 fF). A metal3 plate of each N line over a metal2 plate
+of VSS, beside the tails, makes that up: CKIP and CKQP carry 3.84 fF, CKIN 3.81 fF and CKQN 3.82 fF,
+from the extraction of `signoff extract signoff/vk_core.toml vk_core` on the drawn core. Without it
+the steps at slow_cold sat about 0.7 deg further from their ideal values with nominal devices
+(doc/attempts/vk_startup-phase-mismatch.md, attempt 6).

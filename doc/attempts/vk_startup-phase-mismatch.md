@@ -97,6 +97,62 @@ a race between the two latches, not by two decided signs.
    is at half its peak. A smaller shared driver (48u/24u) fired the tails earlier still, since it
    loads the skew pair less.
 
+5. The chain of attempt 4's fix, below, left 1 of 20 samples at slow_cold over 8 deg (1.49 to
+   9.69 deg in the CI run of fa90d58). Scratch copies of that run's mc deck at slow_cold, 20
+   samples with the same seeds, VC from the corner table, with mismatch switched off (mm_ok = 0)
+   in groups of devices, read these spreads of the steps 10, 11 and 01 (standard deviation over
+   the samples, deg):
+
+   | mismatch in | step 10 | step 11 | step 01 | worst phase_err_deg |
+   |---|---|---|---|---|
+   | every device | 3.05 | 1.83 | 3.11 | 9.69 |
+   | all but vk_startup | 2.10 | 1.93 | 2.15 | 6.29 |
+   | vk_startup only | 1.02 | 0.96 | 1.21 | 4.05 |
+   | latch pairs only (16 samples) | 1.53 | 1.93 | 1.15 | 4.85 |
+   | stage starve devices only (16 samples) | 1.82 | 0.22 | 1.81 | 5.10 |
+   | stage inverters only (16 samples) | 0.76 | 0.48 | 0.64 | 4.05 |
+   | tails only (16 samples) | 0.63 | 0.44 | 0.48 | 3.81 |
+
+   At slow_cold the core's own draw, in the latch pairs and the starve devices, outweighs
+   vk_startup's, and the two together spread more than their sum in quadrature. With nominal
+   devices the steps already sat 2.65, 1.77 and 1.13 deg below 90, 180 and 270 deg, against 0.83,
+   1.10 and 0.93 deg with the schematic core, so every sample started about 2 deg towards the
+   limit.
+
+   The saved waveforms of the nominal run show the order of the edges: CLKS, which releases the
+   ring reset and the tail holds, rose 11 ps after the early tail lines at slow_cold (196.0 against
+   184.7 ps after the clock pin's half-supply point), 13 ps after at typ and 18 ps after at
+   fast_hot. Until then the reset devices hold both latch nodes while the early tail pulls, and at
+   slow_cold the I and Q differentials stay under 10 mV until after the late tail (216 ps); the
+   latches then decide with both tails on and the stages biased. Moving CLKS against the tails by
+   the size of the sharpening inverters (20 samples a corner unless given; CLKS less the early
+   tail, nominal, at typ, slow_cold and fast_hot):
+
+   | XSBN, XSP | CLKS less early tail (ps) | slow_cold | fast_hot |
+   |---|---|---|---|
+   | 32u, 36u (fa90d58) | +13, +11, +18 | 1.49 to 9.69, 1 over 8 | 0.51 to 5.43 (CI run) |
+   | 32u, 54u | +3.5, -0.7, +8.1 | worst 7.86, none over 8 | worst 5.78, none over 8 |
+   | 40u, 45u | | worst 6.44 in 9 samples | worst 7.00 in 6 samples |
+   | 48u, 54u | -19, -34, -10 | worst 7.04, none over 8 | worst 9.31, 2 of the first 8 over 8 |
+   | 64u, 72u | | worst 9.24, 1 over 8 | |
+
+   With CLKS 34 ps ahead of the early tails the slow_cold spread fell by a third (1.6 to 1.9
+   deg), but at fast_hot the bias, which CLKS kicks up through the VB start capacitor, was then
+   fully up while the latches injected, and the steps 11 and 01 moved by about 3 deg and spread
+   twice as much. Further ahead still, slow_cold spread again. VDT at 0.90 V instead of 1.03 V,
+   for a larger skew, gave 9.15 deg at slow_cold (1 of 20 over 8). In scratch copies of the tune
+   deck at VC = 1.1 V (nominal devices, five corners) none of these sizes gave a first period over
+   1.1 times the settled envelope.
+
+6. The nominal offset at slow_cold comes from the drawn core. Each capacitance that the extraction
+   gives one net of a pair that the ring maps onto each other, and not the other, was added to the
+   other in a scratch copy (nominal devices, slow_cold): 1.06 fF on CKIN and CKQN brought the
+   worst step from 2.65 to 1.99 deg, 0.55 fF between IP_R and QN_R (the two outer tracks, which
+   have no neighbour in common) to 2.31 deg, 0.45 fF on the N tail nodes to 2.50 deg, and all of
+   them to 1.51 deg. The tail lines' share is the largest and the cheapest to draw; the IP_R to
+   QN_R coupling needs a metal4 strip over the tracks that adds about 1 fF of its own to IP_R, and
+   was left out.
+
 ## Fix
 
 Each phase has a shared chain of three inverters (36u/18u, 72u/36u, 96u/48u), so that the tails
@@ -113,8 +169,21 @@ tune deck at VC = 1.1 V (nominal devices):
 | VB then, one shared driver (V) | 0.07 | 0.05 |
 
 In nominal scratch copies of the mc deck the chain's tail lines lie 23 to 32 ps apart at the five
-corners, and the skew pair's own outputs 15 to 17 ps. `signoff sim` of the mc bench with
-the chain, 20 samples, VC from the corner table: fast_hot 0.51 to 5.43 deg (none over 8), slow_cold
-1.49 to 9.69 deg (1 of 20 over 8, the next 7.9 deg). With the tails held until the bias is up, the
-ring couples I and Q during the injection again, and at slow_cold that and the core's own draw
-spread the steps past the limit in one sample. The row stays open.
+corners, and the skew pair's own outputs 15 to 17 ps. The chain alone left 1 of 20 samples at
+slow_cold over 8 deg (attempt 5).
+
+Two more changes go with it:
+
+- XSP, the PMOS of the second sharpening inverter, is 54u instead of 36u, so that CLKS rises with
+  the early tail lines (attempt 5).
+- vk_core's layout has a metal3 plate on each CKN line over a metal2 plate of VSS, so that CKIN
+  and CKQN carry 3.81 and 3.82 fF against 3.84 fF on CKIP and CKQP, where they carried 2.74 fF
+  (attempt 6).
+
+Scratch copies of the mc deck of the CI run of fa90d58 with both changes, 20 samples a corner, VC
+from the corner table, read at worst 5.66 deg at typ, 7.25 at slow_cold (7.86 with XSP alone),
+5.33 at fast_hot and 5.33 at fast_cold, none over 8. In scratch copies of the tune deck at VC =
+1.1 V (nominal devices) the first period stays within 1.03 to 1.25 times the settled envelope at
+the five corners, and `signoff sim` of the mctop bench found none of 20 samples dead at fast_cold
+and at ss, 1.32 V, -20 C.
+
