@@ -5,7 +5,7 @@
 * lines, from 1 ps ahead of them at slow_cold to 8 ps after them at fast_hot. Later, the reset
 * devices hold both latch nodes while the early tail pulls, and the steps spread more under
 * mismatch at slow_cold. Ten or more picoseconds ahead, the bias is fully up while the latches
-* inject, and the steps at fast_hot move by about 3 deg and spread more.
+* inject, and the steps at fast_hot sit about 3 deg high and spread twice as much.
 XSBN CLKSB CLK VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8   ; CLKSB must fall early: the bias starts from it, ahead of the tails
 XSBP CLKSB CLK VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8   ; turns the buffers and the bias supply switch off
 XSN CLKS CLKSB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8   ; turn-off edge; 10u left off_ns at 0.58 ns at the slow corners

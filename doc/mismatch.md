@@ -7,23 +7,28 @@ so the step error under mismatch comes mostly from the timing of the tail lines,
 ## At the corners
 The sign-off mc bench (20 fixed-seed samples a corner, vk_core extracted, the rest schematic, each
 sample at the corner's VC for 4.0 GHz with nominal devices, untrimmed) in the CI run of commit
-fa90d58 on a clean clone (runs/signoff.log) gave these phase errors.
+b463987 on a clean clone (runs/signoff.log) gave these phase errors.
 
 | corner | phase_err_deg | samples over 8 deg |
 |---|---|---|
-| typ | 1.03 to 5.56 | 0 of 20 |
-| slow_hot | 1.16 to 5.29 | 0 of 20 |
-| slow_cold | 1.49 to 9.69 | 1 of 20 |
-| fast_hot | 0.51 to 5.43 | 0 of 20 |
-| fast_cold | 0.80 to 5.17 | 0 of 20 |
+| typ | 1.07 to 5.66 | 0 of 20 |
+| slow_hot | 1.51 to 5.24 | 0 of 20 |
+| slow_cold | 1.40 to 7.25 | 0 of 20 |
+| fast_hot | 0.57 to 5.33 | 0 of 20 |
+| fast_cold | 0.29 to 5.33 | 0 of 20 |
 
 The steps follow the early tail lines' turn-on times by about 5 degrees a picosecond at the fast
 corners and about 3 at typ and slow_cold, because the stages are already biased while the latches
 inject and the ring couples I and Q during the injection. The early lines of I and Q therefore take
 their edge from one chain of three inverters a clock phase, shared by both latches, and differ only
-by their transmission gates, whose on-resistance with the tail gate is a few picoseconds. At
-slow_cold one sample still misses (9.69 deg, the next 7.9 deg), and the row stays open. The cause
-and the attempts are in doc/attempts/vk_startup-phase-mismatch.md.
+by their transmission gates, whose on-resistance with the tail gate is a few picoseconds.
+
+At slow_cold the core's own draw, in the latch pairs and the stage starve devices, spreads the steps
+more than vk_startup's (doc/attempts/vk_startup-phase-mismatch.md, attempt 5). Two things keep it
+within the limit there. CLKS, which releases the ring reset, rises with the early tail lines, so
+that the early tail pulls its latch node without the reset holding it. And the CKN lines carry the
+same load as the CKP lines in the drawn core; with nominal devices the worst step at slow_cold then
+misses by 2.77 deg, against 3.37 deg with the CKN lines bare (scratch copies of the mc deck).
 
 ## Breakdown by block
 This breakdown was taken at typical only, with a TG and a driver chain of its own on each tail line,
@@ -64,7 +69,7 @@ same two nodes. What each line adds after the muxes is not shared, and that is w
 | three tapered inverters, 3u/6u to 18u/36u | 3u/6u | 3.4 to 16.0 (signoff mc, 8 of 20 over 8) |
 | one inverter, 18u/36u | 6u/12u | 0.9 to 10.6 (1 over 8) |
 | one inverter, 24u/48u | 12u/24u | 1.1 to 8.1 (1 over 8) |
-| a chain of three inverters a clock phase, shared, the muxes after it | 12u/24u | 1.03 to 5.56 (signoff mc in the CI run of fa90d58, 0 over 8) |
+| a chain of three inverters a clock phase, shared, the muxes after it | 12u/24u | 1.03 to 5.56 (signoff mc in the CI run of fa90d58, 0 over 8); 1.07 to 5.66 with CLKS with the early tails and the CKN plate (CI run of b463987) |
 
 The first row is the signoff mc run of the earlier core, whose log the next run replaced. The other
 two are the scratch runs described above, with every block drawing its mismatch. The signoff mc run

@@ -136,13 +136,18 @@ a race between the two latches, not by two decided signs.
    | 48u, 54u | -19, -34, -10 | worst 7.04, none over 8 | worst 9.31, 2 of the first 8 over 8 |
    | 64u, 72u | | worst 9.24, 1 over 8 | |
 
-   With CLKS 34 ps ahead of the early tails the slow_cold spread fell by a third (1.6 to 1.9
-   deg), but at fast_hot the bias, which CLKS kicks up through the VB start capacitor, was then
-   fully up while the latches injected, and the steps 11 and 01 moved by about 3 deg and spread
-   twice as much. Further ahead still, slow_cold spread again. VDT at 0.90 V instead of 1.03 V,
-   for a larger skew, gave 9.15 deg at slow_cold (1 of 20 over 8). In scratch copies of the tune
-   deck at VC = 1.1 V (nominal devices, five corners) none of these sizes gave a first period over
-   1.1 times the settled envelope.
+   With CLKS 34 ps ahead of the early tails the spread of the steps 10 and 01 at slow_cold fell
+   from 3.1 to 1.6 and 1.9 deg. But at fast_hot the bias, which CLKS kicks up through the VB start
+   capacitor, was then fully up while the latches injected: in the first 8 samples the steps 11
+   and 01 sat 3.1 and 3.3 deg high on average and spread by 3.5 deg, against 1.8 and 2.1 deg high
+   and 1.7 deg with 32u/54u over 20 samples. Further ahead still, slow_cold spread again. VDT at
+   0.90 V instead of 1.03 V, for a larger skew, gave 9.15 deg at slow_cold (1 of 20 over 8).
+
+   In scratch copies of the tune deck at VC = 1.1 V (nominal devices), the largest envelope of the
+   pulse against its mean over the pulse's last 2 ns was 1.38 at typ and 1.39 at slow_cold with
+   32u/36u, and at most 1.25 with 32u/54u, 1.09 with 48u/54u and 1.05 with 64u/72u over the five
+   corners. With one shared driver (attempt 4), which read no frequency, the same ratio was 1.78
+   at typ and 1.97 at slow_cold. 40u/45u was not run there.
 
 6. The nominal offset at slow_cold comes from the drawn core. Each capacitance that the extraction
    gives one net of a pair that the ring maps onto each other, and not the other, was added to the
@@ -181,9 +186,15 @@ Two more changes go with it:
   (attempt 6).
 
 Scratch copies of the mc deck of the CI run of fa90d58 with both changes, 20 samples a corner, VC
-from the corner table, read at worst 5.66 deg at typ, 7.25 at slow_cold (7.86 with XSP alone),
-5.33 at fast_hot and 5.33 at fast_cold, none over 8. In scratch copies of the tune deck at VC =
-1.1 V (nominal devices) the first period stays within 1.03 to 1.25 times the settled envelope at
-the five corners, and `signoff sim` of the mctop bench found none of 20 samples dead at fast_cold
-and at ss, 1.32 V, -20 C.
+from the corner table, read at worst 5.66 deg at typ, 5.24 at slow_hot, 7.25 at slow_cold (7.86
+with XSP alone), 5.33 at fast_hot and 5.33 at fast_cold, none over 8. The CI run of b463987 on a
+clean clone gave the same figures from `signoff run`: 1.07 to 5.66 deg at typ, 1.51 to 5.24 at
+slow_hot, 1.40 to 7.25 at slow_cold, 0.57 to 5.33 at fast_hot and 0.29 to 5.33 at fast_cold, and
+the row is met. In scratch copies of the tune deck at VC = 1.1 V (nominal devices) the largest
+envelope is 1.03 to 1.25 times its mean over the pulse's last 2 ns at the five corners, and in the
+same CI run none of 20 mctop samples is dead at fast_cold or at ss, 1.32 V, -20 C.
 
+The margin at slow_cold is 0.75 deg, in sample 1. With nominal devices the worst step there misses
+by 2.77 deg (scratch copy of the mc deck). What the drawn core still adds lies in the IP_R to QN_R
+coupling and the N tail nodes of attempt 6, which were not drawn; the schematic core was not run
+with the new sharpening inverters.
