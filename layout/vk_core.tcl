@@ -272,7 +272,7 @@ foreach s {-1 1} {
     hline m3 [at 16.0] [at 31.0] -16.0
     # CKN plate: the CKP line's two risers and its run beside the tap row give it 3.8 fF, against
     # 2.7 fF on the CKN line alone. That 1 fF moves the edges of the symbols with b = 1 against
-    # those with b = 0, and the steps at slow_cold by about 0.7 deg. A metal3 plate of CKN over a
+    # those with b = 0, and the steps at slow_cold by 0.6 to 0.7 deg. A metal3 plate of CKN over a
     # metal2 plate of VSS, beside the tails, brings CKN within 0.03 fF of CKP in the extracted core.
     rect m3 [at 23.0] -15.22 [at $ckn_x2] $ckn_y2
     rect m2 [at 23.0] -14.6 [at $ckn_x2] [expr {$ckn_y2 - 0.3}]
