@@ -127,10 +127,6 @@ set track(QN_R) -1.8
 set side(-1) {prefix XSI latch XLI OUTP IP_R OUTN IN_R INP QN_R INN QP_R CKP CKIP CKN CKIN}
 set side(1)  {prefix XSQ latch XLQ OUTP QP_R OUTN QN_R INP IP_R INN IN_R CKP CKQP CKN CKQN}
 
-# the CKN plate's far edge and top, set from the extracted capacitances of the tail lines
-set ckn_x2 27.4
-set ckn_y2 -12.0
-
 # channel y of the gate bars, and of the bars that collect sources
 set pgate 3.0
 set ngate -3.0
@@ -274,9 +270,11 @@ foreach s {-1 1} {
     # 2.7 fF on the CKN line alone. That 1 fF moves the edges of the symbols with b = 1 against
     # those with b = 0, and the steps at slow_cold by 0.6 to 0.7 deg. A metal3 plate of CKN over a
     # metal2 plate of VSS, beside the tails, brings CKN within 0.03 fF of CKP in the extracted core.
-    rect m3 [at 23.0] -15.22 [at $ckn_x2] $ckn_y2
-    rect m2 [at 23.0] -14.6 [at $ckn_x2] [expr {$ckn_y2 - 0.3}]
-    rect m1 [at 23.0] -17.5 [at 24.0] [expr {$ckn_y2 - 0.3}]
+    # The plate's size (4.4 by 3.2 um) is set from the extracted capacitances; the VSS plates reach
+    # the tap row at y = -17.5 in metal1.
+    rect m3 [at 23.0] -15.22 [at 27.4] -12.0
+    rect m2 [at 23.0] -14.6 [at 27.4] -12.3
+    rect m1 [at 23.0] -17.5 [at 24.0] -12.3
     foreach y {-14.2 -13.3} {
         rect via1 [expr {[at 23.5] - 0.1}] [expr {$y - 0.1}] [expr {[at 23.5] + 0.1}] [expr {$y + 0.1}]
     }

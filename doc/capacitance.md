@@ -69,5 +69,5 @@ The P line feeds two tail cells and runs 0.8 um further, beside the tap row, so 
 carries about 1 fF less (2.74 against 3.80 fF). A metal3 plate of each N line over a metal2 plate
 of VSS, beside the tails, makes that up: CKIP and CKQP carry 3.84 fF, CKIN 3.81 fF and CKQN 3.82 fF,
 from the extraction of `signoff extract signoff/vk_core.toml vk_core` on the drawn core. Without it
-the steps at slow_cold sat about 0.7 deg further from their ideal values with nominal devices
+the steps at slow_cold sat 0.6 to 0.7 deg further from their ideal values with nominal devices
 (doc/attempts/vk_startup-phase-mismatch.md, attempt 6).

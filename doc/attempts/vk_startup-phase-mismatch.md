@@ -158,6 +158,11 @@ a race between the two latches, not by two decided signs.
    QN_R coupling needs a metal4 strip over the tracks that adds about 1 fF of its own to IP_R, and
    was left out.
 
+   Drawing the CKN plate: metal3 alone over the field (8 by 0.6 um) added only 0.11 fF, so the
+   plate lies over a metal2 plate of VSS. The first such plate had a via1 above the metal2 and
+   metal1 plates' top edge, and `signoff run signoff/vk_core.toml --only drc,lvs` failed five
+   rules there (metal1 and metal2 area and via1 enclosure); the vias now sit inside the plates.
+
 ## Fix
 
 Each phase has a shared chain of three inverters (36u/18u, 72u/36u, 96u/48u), so that the tails
