@@ -25,7 +25,11 @@ XMNB OUTP INN SN VSS sg13_lv_nmos w=34u l=0.13u ng=8
 * While CLK is low the NMOS starve device is off and SN would float up through the inverters,
 * whose gates sit at VDD. SN is held at VDD instead, so the start state does not depend on how long
 * the clock was low.
-XMSN SN CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* SN carries 24 fF of wiring and 50 um2 of junction. It must reach VDD within the 2 ns gap, or the
+* levels that the two stages' SN nodes keep from the last carrier period start the next pulse, and
+* a symbol then depends on the one before: 1u left the steps of the sequence 00 10 11 01 2.8 deg
+* low at slow_cold, 4u 1.1 deg, 8u no less.
+XMSN SN CLKS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * SHUNT-SHUNT FEEDBACK
 * about 8.5 kohm; 4 to 10 kohm gave the same frequency, the swing is set by the latch

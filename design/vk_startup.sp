@@ -1,11 +1,14 @@
 .subckt vk_startup VDD VSS CLK VDT b0 b0b b1 b1b CLKS CLKSB CLKOFF CKIP CKIN CKQP CKQN
 
 * SHARPENING INVERTERS
-* CLKS releases the ring reset and the tail holds, and kicks VB up. It rises with the early tail
-* lines, from 1 ps ahead of them at slow_cold to 8 ps after them at fast_hot. Later, the reset
-* devices hold both latch nodes while the early tail pulls, and the steps spread more under
-* mismatch at slow_cold. Ten or more picoseconds ahead, the bias is fully up while the latches
-* inject, and the steps at fast_hot sit about 3 deg high and spread twice as much.
+* CLKSB starts the bias: it turns the bias supply switch on and releases VB and VBI. CLKS then
+* releases the ring reset and the tail holds, and kicks VB up. CLKS rises with the early tail lines,
+* level with them at slow_cold and 8 ps after them at fast_hot. At slow_cold, where the stage
+* starve devices run nearest their threshold, an earlier bias narrows the spread of the steps under
+* mismatch, but at typ and the fast corners it lifts the steps and spreads them more: XSBN at 40u
+* narrowed the spread of the steps 10 and 01 at slow_cold from 2.7 to 1.9 deg (standard deviation
+* over 20 samples), and one of 20 samples at typ then read 9.0 deg. 48u put one of 20 samples at
+* fast_hot over 8 deg.
 XSBN CLKSB CLK VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8   ; CLKSB must fall early: the bias starts from it, ahead of the tails
 XSBP CLKSB CLK VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8   ; turns the buffers and the bias supply switch off
 XSN CLKS CLKSB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8   ; turn-off edge; 10u left off_ns at 0.58 ns at the slow corners

@@ -101,7 +101,8 @@ CONDITIONS = [
     ("B0, B1, RST_N", "50 ps edges through 100 ohm"),
     ("VC, VCF, VDT", "each through 10 kohm, as from a resistor-string DAC"),
     ("output load",
-     "an inverter of 8 um (n) and 16 um (p) by 0.13 um on its own supply, plus 30 fF"),
+     "an inverter of 8 um (n) and 16 um (p) by 0.13 um, drawn in 2 um fingers, on its own "
+     "supply, plus 30 fF"),
     ("symbol map", "b0 b1 = 00, 10, 11, 01 for phase steps of 0, 90, 180 and 270 degrees"),
 ]
 POWER_UP_ORDER = ("VC, VCF and VDT must have settled into the macro's decoupling (10 kohm into "

@@ -160,13 +160,17 @@ foreach s {-1 1} {
     mos $L.XMR1 pmos 2 0.13 1 [at 25.0] $pgate down
     mos $L.XMTR1 pmos 1 0.13 1 [at 26.4] $pgate down
     mos $L.XMTR2 pmos 1 0.13 1 [at 27.8] $pgate down
-    mos $I.XMSN pmos 1 0.13 1 [at 29.2] $pgate down
+    mos $I.XMSN pmos 4 0.13 1 [at 29.2] $pgate down
 
     # NMOS row: inverters and latch ABBA
     mos $I.XMNA nmos 4.25 0.13 8 [at 4.8] $ngate up
     mos $I.XMNB nmos 4.25 0.13 8 [at 11.0] $ngate up
+    # XMN2 is drawn as two cells of two fingers, as XMN1 is, so that TP and TN each collect four
+    # outer source strips: as one cell of four, TN had 1.2 um2 less junction than TP, which moved
+    # the phase steps by up to 0.6 deg with nominal devices
     mos $L.XMN1a nmos 4 0.13 2 [at 16.0] $ngate up
-    mos $L.XMN2 nmos 4 0.13 4 [at 18.8] $ngate up
+    mos $L.XMN2a nmos 4 0.13 2 [at 17.85] $ngate up
+    mos $L.XMN2b nmos 4 0.13 2 [at 19.75] $ngate up
     mos $L.XMN1b nmos 4 0.13 2 [at 21.6] $ngate up
 
     # starve devices and tails
@@ -224,12 +228,12 @@ foreach s {-1 1} {
     rect via1 [expr {$x - 0.1}] [expr {$vdd_y - 0.1}] [expr {$x + 0.1}] [expr {$vdd_y + 0.1}]
 
     # TP and TN: latch sources down and tail drains up into bars
-    foreach d {XMN1a XMN1b} {strap $L.$d {1}; extend $L.$d {0 2} $nbar}
-    strap $L.XMN2 {1 3}
-    extend $L.XMN2 {0 2 4} $nbar
+    foreach d {XMN1a XMN1b XMN2a XMN2b} {strap $L.$d {1}; extend $L.$d {0 2} $nbar}
+    hline m2 [strip $L.XMN2a 1] [strip $L.XMN2b 1] [contact_y $L.XMN2a]
+    hline m1 [strip $L.XMN2a 0] [strip $L.XMN2b 2] $ngate 0.15
     hline m1 [at 15.36] [at 16.64] $nbar 0.15
     hline m1 [at 20.96] [at 22.24] $nbar 0.15
-    hline m1 [at 17.65] [at 19.95] $nbar 0.15
+    hline m1 [at 17.2] [at 20.4] $nbar 0.15
     foreach d {XMT1a XMT1b} {extend $L.$d {1} $nbar; strap $L.$d {0 2}}
     extend $L.XMT2 {1 3} $nbar
     strap $L.XMT2 {0 2 4}
@@ -243,7 +247,7 @@ foreach s {-1 1} {
     set y [contact_y $L.XMTR1]
     vline m2 [strip $L.XMTR1 1] $y -7.7
     vline m2 [strip $L.XMTR2 1] $y $nbar
-    vline m2 [strip $I.XMSN 1] $y -9.0
+    vline m2 [strip $I.XMSN 1] [contact_y $I.XMSN] -9.0
     foreach {u y} [list 16.51 -7.7 22.11 -7.7] {stack [at $u] $y 1 3}
     stack [strip $L.XMTR1 1] -7.7 2 3
     hline m3 [at 16.51] [strip $L.XMTR1 1] -7.7
@@ -295,7 +299,7 @@ foreach s {-1 1} {
         4.8 $outn drain XMPA XMNA $I  6.6 $inp gate XMPA XMNA $I \
         11.0 $outp drain XMPB XMNB $I  9.7 $inn gate XMPB XMNB $I \
         16.0 $outp drain XMP1a XMN1a $L  14.9 $outn gate XMP1a XMN1a $L \
-        18.29 $outn drain XMP2 XMN2 $L  20.4 $outp gate XMP2 XMN2 $L \
+        18.29 $outn drain XMP2 XMN2a $L  20.4 $outp gate XMP2 XMN2b $L \
         21.6 $outp drain XMP1b XMN1b $L  22.7 $outn gate XMP1b XMN1b $L]
     foreach {u t kind p n owner} $risers {
         set x [at $u]

@@ -1,4 +1,4 @@
-# vk_startup: phase steps under mismatch at the fast corners
+# vk_startup: phase steps under mismatch
 
 ## What failed
 
@@ -163,43 +163,96 @@ a race between the two latches, not by two decided signs.
    metal1 plates' top edge, and `signoff run signoff/vk_core.toml --only drc,lvs` failed five
    rules there (metal1 and metal2 area and via1 enclosure); the vias now sit inside the plates.
 
+7. Attempts 5 and 6 left the steps 0.75 deg inside the limit at slow_cold in 20 samples; over
+   samples 1 to 130 of the same mc bench, sample 129 read 9.48 deg. The project's row
+   phase_mismatch_wide now runs those 130 samples at slow_cold. With nominal devices the steps of
+   the bench's sequence (00, then 10, 11 and 01, each 90 deg on from the one before) sat 2.2 to
+   2.8 deg low there, against 0.2 deg with the schematic core (scratch copies of the mc deck).
+
+   Scratch copies with the drawn core's capacitors averaged over the ring's map of I onto Q and Q
+   onto -I read the same 2.8 deg, and with every extracted capacitor removed 2.3 deg, so the
+   offset did not come from the wiring. A deck with the typ bench's 17-symbol sequence showed
+   where it did come from: each symbol's phase depended on the one before by up to 2.4 deg at
+   slow_cold, and the sequence of the mc bench, every step +90 deg, is the worst case. SN, the
+   stage node that the NMOS starve device pulls down, carries 24 fF of wiring and 50 um2 of junction
+   and was held at VDD by a 1u PMOS; it did not reach VDD in the 2 ns gap, and the levels that the two stages' SN nodes kept
+   from the last carrier period started the next pulse. With nominal devices at slow_cold:
+
+   | change | phase_err_deg, mc sequence | spread over the preceding symbol, symbol 10 |
+   |---|---|---|
+   | none | 2.77 | 2.36 |
+   | ring reset 1u instead of 2u | 4.30 | 3.88 |
+   | ring reset 4u | | 1.72 |
+   | SN hold 4u | 1.13 | 1.15 |
+   | SN hold 8u | 1.12 | 1.18 |
+
+   The ring reset and the tail holds at 4u left the dependence at typ as it was (scratch copies
+   with the same sequence). A wider ring reset also adds junction to every ring node, where the top
+   of the tuning range at slow_cold has 0.04 GHz to spare, so it was left at 2u.
+
+   What the SN hold leaves at slow_cold comes mostly from the latch's tail nodes: XMN1 was drawn
+   as two cells of two fingers and XMN2 as one cell of four, so TN collected 1.2 um2 less
+   junction than TP. Giving TN the same junction in a scratch copy brought the nominal figure
+   from 1.13 to 0.68 deg at slow_cold, from 2.26 to 1.69 at typ and from 1.74 to 1.19 at
+   fast_hot.
+
+   The spread was then taken apart at slow_cold with the SN hold at 4u (20 samples, mismatch
+   switched off outside the group named; standard deviation of the steps 10 and 01, deg):
+
+   | mismatch in | step 10 | step 01 |
+   |---|---|---|
+   | every device | 2.71 | 2.73 |
+   | stage starve devices | 1.92 | 1.88 |
+   | NMOS starve devices alone | 2.57 | 2.52 |
+   | PMOS starve devices alone | 0.13 | 0.10 |
+   | latch pairs | 1.33 | 1.10 |
+   | vk_startup | 0.77 | 1.01 |
+
+   Three changes were tried against the spread:
+
+   - The ring reset and tail holds released by a separate inverter from CLKSB, about 70 ps
+     before CLKS: 2.75 and 2.79 deg, no change.
+   - The NMOS starve devices and the VB diode in 9u and 8u fingers, twice as many, so that the
+     kit's one gate-length draw per instance averages over more of them: the NMOS starve devices
+     alone spread the steps by 1.74 deg instead of 2.57, but with every device drawing, 60
+     samples read 2.42 and 2.61 deg against 2.54 and 2.47, no change. The same total width in
+     narrower fingers also carries 20 to 30% less current in the kit's model.
+   - CLKSB earlier, by a wider NMOS in the first sharpening inverter (XSBN), so that the bias is
+     further up as the latches inject (20 samples a corner; the SN hold at 4u and TN's junction
+     matched in scratch copies):
+
+   | XSBN | slow_cold spread, steps 10 and 01 | slow_cold worst | typ worst | fast_hot worst |
+   |---|---|---|---|---|
+   | 32u | 2.74, 2.71 | 6.30 | 5.63 | 5.23 (TN not matched) |
+   | 40u | 1.94, 1.95 | 4.49 | 6.91 | 6.58 (TN not matched) |
+   | 48u | 1.80, 1.62 (TN not matched) | 5.15 | | 8.82, 1 of 20 over 8 |
+
+   Over samples 1 to 130 at slow_cold, the SN hold alone left sample 129 at 8.31 deg, and the SN
+   hold with TN's junction matched at 7.91 deg.
+
+   With all three in the tree (the SN hold at 4u, XMN2 drawn as two cells, XSBN at 40u),
+   `signoff sim` of the mc bench read 0.62 to 6.33 deg over samples 1 to 130 at slow_cold, none
+   over 8. At typ it read 0.67 to 9.00 deg over samples 1 to 20: sample 4's step 10 sat 9.0 deg
+   high. The drawn split of XMN2 renumbers the extracted devices, so each sample draws anew; with
+   the scratch copies' numbering the same 20 samples had read at most 6.91 deg. XSBN went back to
+   32u.
+
 ## Fix
 
 Each phase has a shared chain of three inverters (36u/18u, 72u/36u, 96u/48u), so that the tails
-fire after the bias is up, as they did before, and the muxes stay last. In scratch copies of the
-tune deck at VC = 1.1 V (nominal devices):
+fire after the bias is up and the muxes stay last (attempt 4). In scratch copies of the tune deck
+at VC = 1.1 V (nominal devices) the first carrier period ran to 1.58 times the settled envelope at
+typ and 1.48 at slow_cold, against 2.15 and 2.25 with one shared driver.
 
-| | typ | slow_cold |
-|---|---|---|
-| first period against the settled envelope, one shared driver | 2.15 | 2.25 |
-| the same, three-inverter chain | 1.58 | 1.48 |
-| the same, the landed circuit before | 1.69 | 1.54 |
-| early tail at half supply after the clock source rises, chain (ps) | 170 | 230 |
-| VB when the early tail crosses half supply, chain (V) | 0.37 | 0.33 |
-| VB then, one shared driver (V) | 0.07 | 0.05 |
+With it:
 
-In nominal scratch copies of the mc deck the chain's tail lines lie 23 to 32 ps apart at the five
-corners, and the skew pair's own outputs 15 to 17 ps. The chain alone left 1 of 20 samples at
-slow_cold over 8 deg (attempt 5).
+- XSP, the PMOS of the second sharpening inverter, is 54u, so that CLKS rises with the early tail
+  lines (attempt 5). XSBN, the NMOS of the first, stays at 32u (attempt 7).
+- vk_core's layout has a metal3 plate on each CKN line over a metal2 plate of VSS, so that CKIN and
+  CKQN carry the same load as CKIP and CKQP (attempt 6).
+- The SN hold of each stage is 4u (attempt 7).
+- XMN2 of each latch is drawn as two cells of two fingers, as XMN1 is, so that TP and TN carry the
+  same junction (attempt 7).
 
-Two more changes go with it:
-
-- XSP, the PMOS of the second sharpening inverter, is 54u instead of 36u, so that CLKS rises with
-  the early tail lines (attempt 5).
-- vk_core's layout has a metal3 plate on each CKN line over a metal2 plate of VSS, so that CKIN
-  and CKQN carry 3.81 and 3.82 fF against 3.84 fF on CKIP and CKQP, where they carried 2.74 fF
-  (attempt 6).
-
-Scratch copies of the mc deck of the CI run of fa90d58 with both changes, 20 samples a corner, VC
-from the corner table, read at worst 5.66 deg at typ, 5.24 at slow_hot, 7.25 at slow_cold (7.86
-with XSP alone), 5.33 at fast_hot and 5.33 at fast_cold, none over 8. The CI run of b463987 on a
-clean clone gave the same figures from `signoff run`: 1.07 to 5.66 deg at typ, 1.51 to 5.24 at
-slow_hot, 1.40 to 7.25 at slow_cold, 0.57 to 5.33 at fast_hot and 0.29 to 5.33 at fast_cold, and
-the row is met. In scratch copies of the tune deck at VC = 1.1 V (nominal devices) the largest
-envelope is 1.03 to 1.25 times its mean over the pulse's last 2 ns at the five corners, and in the
-same CI run none of 20 mctop samples is dead at fast_cold or at ss, 1.32 V, -20 C.
-
-The margin at slow_cold is 0.75 deg, in sample 1. With nominal devices the worst step there misses
-by 2.77 deg (scratch copy of the mc deck). What the drawn core still adds lies in the IP_R to QN_R
-coupling and the N tail nodes of attempt 6, which were not drawn; the schematic core was not run
-with the new sharpening inverters.
+Figures of the whole circuit under mismatch are in doc/mismatch.md and the datasheet, with the
+runs that made them.
