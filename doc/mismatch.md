@@ -27,15 +27,15 @@ At slow_cold the core's own draw, in the NMOS stage starve devices and the latch
 steps more than vk_startup's (doc/attempts/vk_startup-phase-mismatch.md, attempts 5 and 7), and 20
 samples there do not bound the row: over samples 1 to 130 of the same bench, the tree of b463987
 left one sample, 129, at 9.48 deg. The project's row phase_mismatch_wide runs those 130 samples at
-slow_cold. Three things hold the steps there. SN reaches VDD between pulses, so that a symbol no
-longer depends on the one before; the bench's sequence, every step +90 deg, had been its worst case.
-TP and TN carry the same junction, and the CKN lines the same load as the CKP lines, in the drawn
-core. And CLKS, which releases the ring reset, rises with the early tail lines. With nominal devices
-the worst step at slow_cold then misses by 0.67 deg, against 2.77 deg before (scratch copies of the
-mc deck of the tree as committed). They do not yet hold the row: `signoff sim` of the mc bench on
-this tree read 0.27 to 8.74 deg over the 130 samples at slow_cold, and sample 114 misses. The NMOS
-starve devices' draw still spreads the steps 10 and 01 by about 2.9 deg there (standard deviation),
-and samples 1 to 20 alone read at most 7.07 deg.
+slow_cold. Three things keep the nominal steps near their ideal values there. SN reaches VDD
+between pulses, so that a symbol no longer depends on the one before; the bench's sequence, every
+step +90 deg, had been its worst case. TP and TN carry the same junction, and the CKN lines the same
+load as the CKP lines, in the drawn core. And CLKS, which releases the ring reset, rises with the
+early tail lines. With nominal devices the worst step at slow_cold then misses by 0.67 deg, against
+2.77 deg before (scratch copies of the mc deck of the tree as committed). The spread still misses
+the row: `signoff sim` of the mc bench on this tree read 0.27 to 8.74 deg over the 130 samples at
+slow_cold, and sample 114 misses. The NMOS starve devices' draw still spreads the steps 10 and 01 by
+about 2.9 deg there (standard deviation), and samples 1 to 20 alone read at most 7.07 deg.
 
 ## Breakdown by block
 This breakdown was taken at typical only, with a TG and a driver chain of its own on each tail line,
