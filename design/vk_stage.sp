@@ -27,8 +27,8 @@ XMNB OUTP INN SN VSS sg13_lv_nmos w=34u l=0.13u ng=8
 * the clock was low.
 * SN carries 24 fF of wiring and 50 um2 of junction. It must reach VDD within the 2 ns gap, or the
 * levels that the two stages' SN nodes keep from the last carrier period start the next pulse, and
-* a symbol then depends on the one before: 1u left the steps of the sequence 00 10 11 01 2.8 deg
-* low at slow_cold, 4u 1.1 deg, 8u no less.
+* a symbol then depends on the one before: with nominal devices 1u left the steps of the sequence
+* 00 10 11 01 2.8 deg low at slow_cold and 4u 1.1 deg (before TN's junction matched TP's); 8u no less.
 XMSN SN CLKS VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * SHUNT-SHUNT FEEDBACK

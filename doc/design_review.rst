@@ -342,7 +342,7 @@ with vk_core extracted.
    * - R26
      - Under mismatch the steps miss 8 deg at three corners.
      - blocks phase_mismatch
-     - Shared driver chains with the TGs last; CLKS rises just ahead of the early tails; a CKN plate
+     - Shared driver chains with the TGs last; CLKS rises with the early tails; a CKN plate
        matches the tail lines' loads (``doc/attempts/vk_startup-phase-mismatch.md``).
      - Bench ``mc``, 20 samples at every corner.
    * - R27
@@ -353,5 +353,5 @@ with vk_core extracted.
    * - R28
      - One sample in a hundred misses 8 deg at slow_cold; 20 samples rarely show it.
      - blocks phase_mismatch
-     - A 4u SN hold ends the dependence on the last symbol; TN's junction matched to TP's.
-     - The project's row ``phase_mismatch_wide``, 130 samples at slow_cold.
+     - 4u SN hold; TN's junction matched to TP's.
+     - Row ``phase_mismatch_wide``, 130 samples at slow_cold; open, 1 of 130 misses.

@@ -237,6 +237,11 @@ a race between the two latches, not by two decided signs.
    the scratch copies' numbering the same 20 samples had read at most 6.91 deg. XSBN went back to
    32u.
 
+   With XSBN at 32u, the tree as committed, `signoff sim` of the mc bench read 0.27 to 8.74 deg
+   over samples 1 to 130 at slow_cold: sample 114 misses, and samples 1 to 20 read at most 7.07
+   deg. At typ samples 1 to 20 read 1.21 to 7.01 deg. phase_mismatch_wide therefore stays open;
+   what is left is the spread that the NMOS starve devices' draw puts on the steps 10 and 01.
+
 ## Fix
 
 Each phase has a shared chain of three inverters (36u/18u, 72u/36u, 96u/48u), so that the tails
@@ -254,5 +259,6 @@ With it:
 - XMN2 of each latch is drawn as two cells of two fingers, as XMN1 is, so that TP and TN carry the
   same junction (attempt 7).
 
+These hold phase_mismatch's 20 samples at every corner but not yet phase_mismatch_wide (above).
 Figures of the whole circuit under mismatch are in doc/mismatch.md and the datasheet, with the
 runs that made them.
