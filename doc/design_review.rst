@@ -112,9 +112,8 @@ from its layout (``runs/signoff.log``), unless a row says otherwise.
      - costs phase in burst use
      - SN, the latch tail nodes and the bias supply switch's drain are held while CLK is low, and VC
        carries 2.4 pF. Causes and steps are in ``doc/attempts/vk_core-burst-start.md``.
-     - Bench ``powerup`` at every corner: idle_phase_dev_deg within 1.8 deg at typ and the fast
-       corners, 4.7 and 5.3 deg at the slow corners in the CI run of b463987, where VC sits near
-       the top of its range (within 2.6 deg at every corner with the schematic core).
+     - Bench ``powerup`` at every corner: idle_phase_dev_deg within 1.8 deg at every corner in the
+       CI run of f147def, once the SN hold reached VDD between pulses (R28).
    * - R14
      - Phase steps under mismatch spread to 31 deg.
      - blocks phase_mismatch
@@ -273,8 +272,8 @@ from the CI run of commit f018d3e (``runs/signoff.log``), with vk_core extracted
      - A 3 pJ control network settles VBI three times more slowly and undoes the chirp target.
      - phase error at fast_hot
      - The control network is budgeted at 5 pJ together with its settling.
-     - Open with R18 and R19; bench ``typ`` prints vbi_settle_ns (0.34 to 0.39 ns in the
-       CI run of b463987).
+     - Open with R18 and R19; bench ``typ`` prints vbi_settle_ns (0.32 to 0.39 ns in the
+       CI run of f147def).
    * - P5
      - The capacitance budget did not reach 4.5 GHz at slow_cold.
      - misses tuning_high

@@ -6,15 +6,15 @@ signoff/crossings.toml, and records the run in runs/crossings.log. The core is s
 drawn layout, extracted, as in the macro's own configuration, with the buffers and the start-up
 network as schematic. The tune bench sweeps VC from 0.1 to 1.1 V in steps of 0.2 V with VCF = 0.6 V.
 
-Figures from the CI run of commit b463987 on a clean clone (runs/signoff.log), extracted core, in GHz
+Figures from the CI run of commit f147def on a clean clone (runs/signoff.log), extracted core, in GHz
 for the sweep:
 
 | corner | 0.1 V | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | first_settle_ns | idle_phase_dev_deg |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.32 V, -20 C, passives wcs | 1.29 | 1.29 | 1.57 | 3.67 | 6.28 | 7.29 | 0.29 | -1.2 |
-| ff, 1.08 V, 85 C, passives bcs | 2.49 | 2.65 | 4.03 | 6.09 | 7.00 | 7.29 | 0.41 | -1.8 |
-| tt, 1.2 V, 27 C, passives wcs | 1.63 | 1.65 | 2.43 | 4.92 | 6.67 | 7.21 | 0.33 | -1.5 |
-| tt, 1.2 V, 27 C, passives bcs | 2.03 | 2.06 | 2.76 | 5.08 | 6.72 | 7.24 | 0.31 | -1.8 |
+| ss, 1.32 V, -20 C, passives wcs | 1.29 | 1.30 | 1.58 | 3.67 | 6.28 | 7.28 | 0.29 | -0.6 |
+| ff, 1.08 V, 85 C, passives bcs | 2.49 | 2.65 | 4.03 | 6.08 | 7.00 | 7.29 | 0.41 | -1.3 |
+| tt, 1.2 V, 27 C, passives wcs | 1.63 | 1.66 | 2.43 | 4.92 | 6.66 | 7.20 | 0.33 | -1.0 |
+| tt, 1.2 V, 27 C, passives bcs | 2.04 | 2.06 | 2.76 | 5.07 | 6.72 | 7.24 | 0.31 | -1.2 |
 
 Limits: f at 0.1 V at most 3.5 GHz, f at 1.1 V at least 4.5 GHz, no point without a carrier, a
 rise of at least 1 MHz between neighbouring points, and first_settle_ns at most 1.0 ns. Every

@@ -5,17 +5,18 @@ two latches on. Anything that moves one tail line's edge against another's moves
 so the step error under mismatch comes mostly from the timing of the tail lines, not from the ring.
 
 ## At the corners
-The sign-off mc bench (20 fixed-seed samples a corner, vk_core extracted, the rest schematic, each
-sample at the corner's VC for 4.0 GHz with nominal devices, untrimmed) in the CI run of commit
-b463987 on a clean clone (runs/signoff.log) gave these phase errors.
+The sign-off mc bench (fixed-seed samples, vk_core extracted, the rest schematic, each sample at the
+corner's VC for 4.0 GHz with nominal devices, untrimmed) in the CI run of commit f147def on a clean
+clone (runs/signoff.log) gave these phase errors.
 
-| corner | phase_err_deg | samples over 8 deg |
-|---|---|---|
-| typ | 1.07 to 5.66 | 0 of 20 |
-| slow_hot | 1.51 to 5.24 | 0 of 20 |
-| slow_cold | 1.40 to 7.25 | 0 of 20 |
-| fast_hot | 0.57 to 5.33 | 0 of 20 |
-| fast_cold | 0.29 to 5.33 | 0 of 20 |
+| corner | samples | phase_err_deg | samples over 8 deg |
+|---|---|---|---|
+| typ | 1 to 20 | 1.21 to 7.01 | 0 of 20 |
+| slow_hot | 1 to 20 | 0.774 to 7.02 | 0 of 20 |
+| slow_cold | 1 to 20 | 0.928 to 7.07 | 0 of 20 |
+| slow_cold (phase_mismatch_wide) | 1 to 130 | 0.267 to 8.74 | 1 of 130 (sample 114) |
+| fast_hot | 1 to 20 | 0.372 to 5.00 | 0 of 20 |
+| fast_cold | 1 to 20 | 0.670 to 4.69 | 0 of 20 |
 
 The steps follow the early tail lines' turn-on times by about 5 degrees a picosecond at the fast
 corners and about 3 at typ and slow_cold, because the stages are already biased while the latches
@@ -33,9 +34,8 @@ step +90 deg, had been its worst case. TP and TN carry the same junction, and th
 load as the CKP lines, in the drawn core. And CLKS, which releases the ring reset, rises with the
 early tail lines. With nominal devices the worst step at slow_cold then misses by 0.67 deg, against
 2.77 deg before (scratch copies of the mc deck of the tree as committed). The spread still misses
-the row: `signoff sim` of the mc bench on this tree read 0.27 to 8.74 deg over the 130 samples at
-slow_cold, and sample 114 misses. The NMOS starve devices' draw still spreads the steps 10 and 01 by
-about 2.9 deg there (standard deviation), and samples 1 to 20 alone read at most 7.07 deg.
+the row: sample 114 of the 130 misses (table above). The NMOS starve devices' draw still spreads
+the steps 10 and 01 by about 2.9 deg there (standard deviation).
 
 ## Breakdown by block
 This breakdown was taken at typical only, with a TG and a driver chain of its own on each tail line,
